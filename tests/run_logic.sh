@@ -1,0 +1,16 @@
+#!/bin/bash
+set -eu
+
+cd "$(dirname "$0")/.."
+mkdir -p build/rtl
+
+iverilog -g2012 -Wall -Wno-timescale -o build/rtl/sar_logic_tb.vvp \
+  tests/sar_logic_tb.sv rtl/sar_logic.sv
+
+iverilog -g2012 -o build/rtl/sar_cosim.vvp rtl/sar_cosim.sv rtl/sar_logic.sv
+
+status=0
+vvp -n build/rtl/sar_logic_tb.vvp > build/rtl/sar_logic_tb.log || status=$?
+grep -E '^(FAIL|error) ' build/rtl/sar_logic_tb.log || true
+grep -E '^[0-9]+ passed, [0-9]+ failed$' build/rtl/sar_logic_tb.log || status=1
+exit "$status"
