@@ -1,0 +1,50 @@
+reference buffer start-up
+.include $ROOT/spice/refbuf.sp
+
+* supply ramp, the 0.8 V reference is present from t = 0
+VDDA VDDA 0 pwl(0 0 1u {vdd})
+VREF0 REF0 0 0.8
+RIN REF0 VREF_IN 1k
+
+* bias, with the comparator's 12 units as load
+XBIAS VDDA 0 IBIAS bias_gen
+XCMP1 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP2 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP3 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP4 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP5 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP6 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP7 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP8 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP9 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP10 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP11 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCMP12 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VCMP CMP 0 0.9
+
+XBUF VDDA 0 IBIAS VREF_IN VREF refbuf
+
+* dac load
+CDAC VREF 0 2.5p
+
+.control
+set num_threads=1
+save v(vref)
+tran 2n 10u uic
+
+* settled value and band, from the last 2 us
+meas tran vref_final avg v(vref) from=9u to=10u
+meas tran vref_tail_pp pp v(vref) from=8u to=10u
+let band = 1.5m
+let vref_error = abs(v(vref) - vref_final)
+meas tran t_settle when vref_error=1.5m fall=last
+
+* a tail that still moves means the run never settled, so settle_us is left unprinted and the row fails
+if vref_tail_pp < band
+  let settle_us = t_settle*1e6
+  print settle_us
+else
+  echo VREF still moving at the end of the run
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+.subckt bias_gen VDDA VSS IBIAS
+
+* reference diode, one consumer unit
+XMPR IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA unit, the copy every consumer mirrors
+
+* four-unit branch with source degeneration
+XMPK1 NB IBIAS NR VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 units
+XMPK2 NB IBIAS NR VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPK3 NB IBIAS NR VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPK4 NB IBIAS NR VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS VDDA NR VSS sky130_fd_pr__res_high_po_0p35 l=31 $ 32 kOhm, sets 5 uA at tt
+
+* nmos mirror closing the loop
+XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the mirror stays saturated with IBIAS near 0.33 V at ss_cold
+XMNM IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* start-up
+XMPS NS VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+XMNS1 NS NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once NB is up
+XMNS2 IBIAS NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls IBIAS down while NB is low
+
+.ends bias_gen

@@ -1,0 +1,55 @@
+.subckt ref_follower VDDA VSS GATE FB VREF
+
+* replica follower, the loop's feedback
+XM1 VDDA GATE FB FB sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 30 uA at low overdrive, keeps GATE 0.29 V under VDDA at ss_cold
+XR1 FB VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5 $ 26.7 kOhm, 30 uA at 0.8 V
+
+* replica well junctions, 11 x 6 um p-well in 13 x 8 um deep n-well
+* the kit divides its diode rs of 900e-12 by the area in um2, giving about 1e11 S that swamps every other conductance on the node.
+* the p-well bottom (68 um2) is therefore carried as 63 um of extra perimeter, equal in capacitance at 1 V reverse.
+XDW1 FB VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=97
+XDN1 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=107 perim=42
+
+* kickback filter
+XRF GATE G2 VSS sky130_fd_pr__res_high_po_0p35 l=95 $ about 100 kOhm
+XCF G2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ 1.8 pF, several times the gate of M2
+
+* main follower, ten copies of the replica
+XM2_1 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 300 uA, gm 4.7 to 5.7 mS over corners
+XM2_2 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_3 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_4 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_5 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_6 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_7 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_8 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_9 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_10 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* r2 = r1/10
+XR2_1 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_2 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_3 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_4 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_5 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_6 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_7 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_8 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_9 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_10 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+
+* main well junctions, one 11 x 26 um p-well in 13 x 28 um deep n-well
+XDW2 VREF VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=337 $ 286 um2 bottom as 263 um of perimeter
+XDN2 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=364 perim=82
+
+* decoupling, 14.5 pF
+XCD1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD5 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD6 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD7 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCD8 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+.ends ref_follower
