@@ -1,0 +1,105 @@
+dc: one settling conversion and six dc inputs across +-90 % of full scale
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/refbuf.sp
+.include $ROOT/spice/adc_core.sp
+.include $ROOT/spice/adc_top.sp
+.include $ROOT/benches/full_scale.inc
+
+* clock timing: reset released at a falling edge, rising edge n after release at trel + period/2 + (n - 1) period
+.param period=31.25n trel=60n
+.param edge1={trel + period/2}
+.param tend={trel + 114*period}
+
+* inputs as fractions of full scale, each applied 2 ns after the sample edge of the conversion before
+.param d1={-0.90*full_scale} d2={-0.54*full_scale} d3={-0.18*full_scale}
+.param d4={0.18*full_scale} d5={0.54*full_scale} d6={0.90*full_scale}
+.param tin1={edge1 + 4*period + 2n}
+.param tin2={tin1 + 16*period} tin3={tin2 + 16*period} tin4={tin3 + 16*period}
+.param tin5={tin4 + 16*period} tin6={tin5 + 16*period}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* reference input through the bench source
+vrefin refin_src 0 0.8
+rrefin refin_src refin 1k
+
+* differential input at 0.9 V common mode through 1 kOhm with 5 pF at the pins
+vinp inp_src 0 pwl(0 0.9 {tin1} 0.9 {tin1+1n} {0.9+d1/2} {tin2} {0.9+d1/2} {tin2+1n} {0.9+d2/2}
++ {tin3} {0.9+d2/2} {tin3+1n} {0.9+d3/2} {tin4} {0.9+d3/2} {tin4+1n} {0.9+d4/2}
++ {tin5} {0.9+d4/2} {tin5+1n} {0.9+d5/2} {tin6} {0.9+d5/2} {tin6+1n} {0.9+d6/2})
+vinn inn_src 0 pwl(0 0.9 {tin1} 0.9 {tin1+1n} {0.9-d1/2} {tin2} {0.9-d1/2} {tin2+1n} {0.9-d2/2}
++ {tin3} {0.9-d2/2} {tin3+1n} {0.9-d3/2} {tin4} {0.9-d3/2} {tin4+1n} {0.9-d4/2}
++ {tin5} {0.9-d4/2} {tin5+1n} {0.9-d5/2} {tin6} {0.9-d5/2} {tin6+1n} {0.9-d6/2})
+rinp inp_src vinp 1k
+rinn inn_src vinn 1k
+cinp vinp 0 5p
+cinn vinn 0 5p
+
+* 32 MHz clock and reset through 50 Ohm with 1 ns edges, 1 pF of pin and pad at each
+vclk clk_src 0 pulse(0 {vddd} {edge1 - 2*period} 1n 1n {period/2 - 1n} {period})
+rclk clk_src clk 50
+cclk clk 0 1p
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vddd})
+rrst rst_src rst_n 50
+crst rst_n 0 1p
+
+xadc vdda vddd 0 vinp vinn refin clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid adc_top
+
+* output pin loads
+ccode9 code9 0 10f
+ccode8 code8 0 10f
+ccode7 code7 0 10f
+ccode6 code6 0 10f
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cvalid valid 0 10f
+
+.csparam tend={tend}
+.csparam period={period}
+.csparam first_strobe={edge1 + 17*period}
+.csparam from={edge1 + 16*period}
+.csparam vth={vddd/2}
+.csparam supply={vdd}
+.csparam d1={d1}
+.csparam d2={d2}
+.csparam d3={d3}
+.csparam d4={d4}
+.csparam d5={d5}
+.csparam d6={d6}
+.csparam tstatic={trel - 5n}
+
+.control
+set num_threads=1
+save i(vdda) v(valid) v(xadc.clkc) v(xadc.xcore.vref) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 0.1n $&tend
+rusage time
+
+meas tran ivdda avg i(vdda) from=$&from to=$&tend
+let power_mw = -1000 * ivdda * supply
+print power_mw
+meas tran vref_static find v(xadc.xcore.vref) at=$&tstatic
+echo first_strobe $&first_strobe > conditions.txt
+echo period $&period >> conditions.txt
+echo vref 0.8 >> conditions.txt
+echo static_vref $&vref_static >> conditions.txt
+echo window $&from $&tend >> conditions.txt
+echo input $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 >> conditions.txt
+
+let code = (v(code0) gt vth) + 2*(v(code1) gt vth) + 4*(v(code2) gt vth) + 8*(v(code3) gt vth) + 16*(v(code4) gt vth) + 32*(v(code5) gt vth) + 64*(v(code6) gt vth) + 128*(v(code7) gt vth) + 256*(v(code8) gt vth) + 512*(v(code9) gt vth)
+let valid = v(valid) gt vth
+let clkc = v(xadc.clkc) gt vth
+let vref = v(xadc.xcore.vref)
+linearize code valid clkc vref
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt code valid clkc vref
+.endc
+
+.end

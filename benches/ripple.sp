@@ -1,0 +1,79 @@
+ripple: a near-full-scale input, two quiet conversions, then six with a square ripple on vdda
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/refbuf.sp
+.include $ROOT/spice/adc_core.sp
+.include $ROOT/spice/adc_top.sp
+.include $ROOT/benches/full_scale.inc
+
+* clock timing: reset released at a falling edge, rising edge n after release at trel + period/2 + (n - 1) period
+.param period=31.25n trel=60n
+.param edge1={trel + period/2}
+.param tend={trel + 146*period}
+
+* +90 % of full scale throughout; the ripple starts 2 ns before the fourth conversion tracks
+.param dinput={0.90*full_scale}
+.param ton={edge1 + 48*period - 2n}
+.param ripple_period={1/7.3meg}
+
+* supplies: 50 mV p-p square ripple with 1 ns edges, centred on the quiet value, on vdda only
+vdda vdda_dc 0 {vdd}
+vcentre vdda_mid vdda_dc pwl(0 0 {ton} 0 {ton+1n} -0.025)
+vripple vdda vdda_mid pulse(0 0.05 {ton} 1n 1n {ripple_period/2 - 1n} {ripple_period})
+vddd vddd 0 {vddd}
+
+* reference input through the bench source
+vrefin refin_src 0 0.8
+rrefin refin_src refin 1k
+
+* differential input at 0.9 V common mode through 1 kOhm with 5 pF at the pins
+vinp inp_src 0 {0.9 + dinput/2}
+vinn inn_src 0 {0.9 - dinput/2}
+rinp inp_src vinp 1k
+rinn inn_src vinn 1k
+cinp vinp 0 5p
+cinn vinn 0 5p
+
+* 32 MHz clock and reset through 50 Ohm with 1 ns edges, 1 pF of pin and pad at each
+vclk clk_src 0 pulse(0 {vddd} {edge1 - 2*period} 1n 1n {period/2 - 1n} {period})
+rclk clk_src clk 50
+cclk clk 0 1p
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vddd})
+rrst rst_src rst_n 50
+crst rst_n 0 1p
+
+xadc vdda vddd 0 vinp vinn refin clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid adc_top
+
+* output pin loads
+ccode9 code9 0 10f
+ccode8 code8 0 10f
+ccode7 code7 0 10f
+ccode6 code6 0 10f
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cvalid valid 0 10f
+
+.csparam tend={tend}
+.csparam period={period}
+.csparam first_strobe={edge1 + 17*period}
+.csparam vth={vddd/2}
+
+.control
+set num_threads=1
+save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 0.1n $&tend
+let code = (v(code0) gt vth) + 2*(v(code1) gt vth) + 4*(v(code2) gt vth) + 8*(v(code3) gt vth) + 16*(v(code4) gt vth) + 32*(v(code5) gt vth) + 64*(v(code6) gt vth) + 128*(v(code7) gt vth) + 256*(v(code8) gt vth) + 512*(v(code9) gt vth)
+let valid = v(valid) gt vth
+linearize code valid
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt code valid
+echo first_strobe $&first_strobe > conditions.txt
+echo period $&period >> conditions.txt
+.endc
+
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of caret-bridge was reviewed before design work by reviewers who had no part in it. Each finding below was shown on a concrete case, and the plan carries every fix. The last column names the test or run of this repository that covers the finding, or the pending row under which that part is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The N-side switch control was the inverse of the decision, so every undecided N group fell to ground at the end of tracking. TOPN dropped about 0.73 V before the first comparison, and every input below -127 LSB read near 384.
+     - high
+     - A done flag for each decision. DNP[j] is done and d, DNN[j] is done and not d, and the flags clear at cycle 0 and in reset.
+     - ``tests/sar_logic_tb.sv`` checks every DN bit against the decisions made so far and in reset. The dc bench's three negative inputs (rows function_tt and function).
+   * - 2
+     - The decisions were kept only in the switch controls, which clear at cycle 0 for tracking, while CODE was loaded at cycle 1. An input of +0.30 V (decisions 1,1,0,0,1,0,0,1,0,0,0,0, code 720) read 0.
+     - high
+     - A result register D[12:1] that tracking does not clear, loaded into CODE at cycle 1.
+     - ``tests/sar_logic_tb.sv`` (720 and mid-scale patterns). The dc bench.
+   * - 3
+     - CODE appears in cycle 1 of the following conversion, so a deck of 3.5 us lost the sixth strobe and fitted INL on five points. The ripple deck lost its last conversion the same way.
+     - high
+     - Whole-converter decks run 7 x 16 + 2 clocks past reset release (9 x 16 + 2 for ripple) and count strobes.
+     - ``scripts/lib/strobes.tcl`` maps strobes to their slots, ``dc_fit.tcl`` counts a missing strobe as a bad conversion and fits no line on fewer than six codes, ``ripple_shift.tcl`` fails a record without nine strobes (tests dc-missing-strobe and ripple-short in ``tests/test_measure.tcl``).
+   * - 4
+     - Three whole-converter benches at three corners, with ripple as two transients, came to about 170 CPU minutes.
+     - high
+     - Ripple is one transient of nine conversions. Agreement uses three inputs. The offset ramp has at most 100 comparisons.
+     - The dc bench prints ngspice's analysis time (project row dc_analysis_time, 600 s). The CI wall time is recorded in the README.
+   * - 5
+     - Parasitic capacitance on node X scales every LSB-array weight by k = 48/(48 + C_pX/Cu), which the fixed correction weights do not follow. C_pX = 2 Cu costs about 1 dB of SNDR, and neither redundancy row sees it.
+     - medium
+     - The LSB dummy is 14 units less the estimated C_pX (13.64 units for about 12 fF). Node X is short and shielded from TOP.
+     - dac_weights prints lsb_ratio_error_pct (project row bridge_ratio, within 1 %) on the schematic. On extracted weights it waits for the drawn array (pending ``dac_layout``).
+   * - 6
+     - With 3 x 3 um units the SNDR from quantization and capacitor mismatch fell to 54.1 dB at the 10th percentile of 100 draws, which the locked SNDR row on extracted weights cannot see.
+     - medium
+     - 4 x 4 um units, each its own device so that each draws its own mismatch.
+     - ``spice/dac_array.sp``. The 100-draw SNDR of the model waits for the model (pending ``model``).
+   * - 7
+     - The L16 step draws about 140 fC from VREF just before decision 8, which has no redundancy, and the decoupling capacitor, follower current and power line had not been sized together.
+     - medium
+     - C_dec of 14.5 pF with a main follower of 300 uA (gm2 4.7 to 5.7 mS), so a 140 fC draw recovers within 0.5 mV in 13 ns.
+     - dc prints vref_error_mv at the comparator clock edges (project row vref_recovery, 0.5 mV). buffer_ripple prints the buffer's power (project row buffer_power).
+   * - 8
+     - The top-plate parasitic puts the full scale near +-0.72 V, so an input at +90 % of +-VREF drives the code to the rail.
+     - medium
+     - Benches place inputs at fractions of the nominal full scale, kept once in ``benches/full_scale.inc`` from the dac_weights bench.
+     - dc counts a code at a rail as a bad conversion and reports gain_error_pct.
+   * - 9
+     - A bare switched tail lets the comparator overdrive swing from near 0 V at ss_cold to 1.1 V at ff_hot and 0.53 V common mode, where the noise rises to about 1.1 mV.
+     - medium
+     - The first-stage current is set by a tail of IBIAS units from bias_gen. The noise is held at both common modes at every corner.
+     - comparator_noise at 0.55 V and 0.9 V common mode, every corner (project row comparator_noise). The model's noise against common mode waits for the model (pending ``model``).
+   * - 10
+     - After reset release the edge that starts cycle 1 loaded CODE and raised VALID although nothing had been converted, so a false code (zero, or left over from an interrupted conversion) was strobed as valid. A bench that dropped the early strobe would hide it.
+     - high
+     - A flag cleared by reset and set in cycle 4 gates the CODE load and VALID. The first VALID follows the 18th rising edge after release.
+     - ``tests/sar_logic_tb.sv`` checks the first strobe at edge 18 and no strobe after a mid-conversion reset. ``dc_fit.tcl`` counts any strobe off its slot as a bad conversion (test dc-false-strobe).

@@ -1,0 +1,19 @@
+#!/usr/bin/env tclsh
+# figures of the dac_weights bench from the steps its deck wrote
+
+source [file join [file dirname [info script]] lib weights.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+if {$argc > 0} {
+    set folder [lindex $argv 0]
+}
+if {[catch {
+    lassign [weights::read_steps [file join $folder steps.txt]] steps_p steps_n
+    set figures [weights::figures $steps_p $steps_n]
+} message]} {
+    puts stderr "dac_weights: $message"
+    exit 1
+}
+dict for {name value} $figures {
+    puts [format "%s = %.4f" $name $value]
+}

@@ -1,0 +1,40 @@
+#!/usr/bin/env tclsh
+# figures of the dc bench from the record and conditions its deck wrote
+
+source [file join [file dirname [info script]] lib dc.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+if {$argc > 0} {
+    set folder [lindex $argv 0]
+}
+if {[catch {
+    set rows [strobes::read_record [file join $folder codes.txt] {time code valid}]
+    set conditions [conditions::load [file join $folder conditions.txt]]
+    set figures [dc::figures $rows $conditions]
+    set clock_rows [strobes::read_record [file join $folder codes.txt] {time clkc vref}]
+    lassign [conditions::get $conditions window] from to
+    set vref_error [dc::vref_error $clock_rows [conditions::get $conditions static_vref] $from $to]
+} message]} {
+    puts stderr "dc_fit: $message"
+    exit 1
+}
+puts "dc codes: [dict get $figures codes]"
+puts [format "bad_conversions = %d" [dict get $figures bad_conversions]]
+if {![dict exists $figures inl_lsb]} {
+    puts stderr "dc_fit: a conversion is bad, so no line is fitted"
+    exit 1
+}
+foreach name {inl_lsb gain_error_pct fitted_full_scale_mv} {
+    puts [format "%s = %.3f" $name [dict get $figures $name]]
+}
+puts [format "vref_error_mv = %.3f" [expr {1000.0 * $vref_error}]]
+
+# the simulator's own analysis time, from the deck's log
+set handle [open [file join $folder run.log] r]
+set log [read $handle]
+close $handle
+if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+    puts stderr "dc_fit: the deck's log gives no analysis time"
+    exit 1
+}
+puts [format "analysis_time_s = %.1f" $seconds]

@@ -1,0 +1,34 @@
+* bootstrapped nmos input switch with the node-x join on the same boosted gate
+
+.subckt bootstrap VDDA VSS SAMPLE VIN TOP X
+
+* sample inverter
+XMIP SAMPLEB SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN SAMPLEB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost capacitor, bottom plate on the driven node q
+* 300 fF against about 30 fF on the boosted nodes keeps the gate drive above 1.4 V at 1.71 V
+XCB P Q sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+
+* hold: q to ground and p charged to vdda
+XMQ Q SAMPLEB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* well on p, the highest node in both phases
+XMCH P G VDDA P sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* track: p onto the gate, q onto the input
+XMPG G Z P P sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVQ Q G VIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* z follows q during tracking, so the p-to-gate switch sees only vdda across its oxide
+XMZQ Z SAMPLE Q VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZP Z SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate discharge, cascoded so no device sees the boosted gate across it
+XMGC G VDDA GD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGD GD SAMPLEB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input switch: about 2.7 pF a side (top plate with node x) settles in well under a clock
+XMS TOP G VIN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* x join: carries the 1.6 pF of the lsb array, small to keep its junction off node x
+XMX X G TOP VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.ends bootstrap

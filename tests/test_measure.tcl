@@ -1,0 +1,211 @@
+#!/usr/bin/env tclsh
+# tests of the project's own measurements: dac weights, line fit, strobes, vref error, ripple shift
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {error}
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $here] scripts]
+source [file join $scripts lib weights.tcl]
+source [file join $scripts lib dc.tcl]
+source [file join $scripts ripple_shift.tcl]
+set cases [file join $here cases]
+
+proc near {a b {tolerance 1e-6}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# a sampled record: strobes at first + 16 k periods, one period wide, holding the given codes
+proc make_record {first period codes {extra {}}} {
+    set rises {}
+    foreach code $codes {
+        lappend rises [list [expr {$first + 16 * $period * [llength $rises]}] $code]
+    }
+    foreach strobe $extra {
+        lappend rises $strobe
+    }
+    set rows {}
+    set end [expr {$first + 16 * $period * [llength $codes]}]
+    for {set time 0.0} {$time < $end} {set time [expr {$time + 0.5e-9}]} {
+        set valid 0
+        set code 0
+        foreach strobe $rises {
+            lassign $strobe rise value
+            if {$time >= $rise && $time < $rise + $period} {
+                set valid 1
+                set code $value
+            }
+        }
+        lappend rows [list $time $code $valid]
+    }
+    return $rows
+}
+
+set period 31.25e-9
+set first 600e-9
+set inputs {-0.6 -0.36 -0.12 0.12 0.36 0.6}
+proc ideal_codes {inputs full_scale} {
+    set codes {}
+    foreach input $inputs {
+        lappend codes [expr {round(511.5 + 512.0 * $input / $full_scale)}]
+    }
+    return $codes
+}
+set conditions [dict create first_strobe $first period $period vref 0.8 input $inputs]
+
+# dac weights
+test weights-ideal {ideal steps give the plan's redundancy} -body {
+    lassign [weights::read_steps [file join $cases steps_ideal.txt]] p n
+    set figures [weights::figures $p $n]
+    list [near [dict get $figures msb_margin_lsb] 31 1e-3] \
+        [near [dict get $figures lsb_excess_lsb] 0 1e-3] \
+        [near [dict get $figures lsb_ratio_error_pct] 0 1e-3] \
+        [near [dict get $figures full_scale_mv] [expr {1.4 * 512}] 1e-2]
+} -result {1 1 1 1}
+
+test weights-double-l16 {an l16 group of twice its weight shows as excess and ratio error} -body {
+    lassign [weights::read_steps [file join $cases steps_ideal.txt]] p n
+    lset p 6 [expr {2 * [lindex $p 6]}]
+    set figures [weights::figures $p $n]
+    list [expr {[dict get $figures lsb_excess_lsb] > 10}] \
+        [near [dict get $figures lsb_ratio_error_pct] -100 1e-3]
+} -result {1 1}
+
+test weights-worst-side {the worse side sets the figure in either order} -body {
+    lassign [weights::read_steps [file join $cases steps_ideal.txt]] p n
+    set short $p
+    lset short 0 [expr {1.3 * [lindex $short 0]}]
+    set a [dict get [weights::figures $short $n] msb_margin_lsb]
+    set b [dict get [weights::figures $n $short] msb_margin_lsb]
+    list [near $a $b] [expr {$a < 31}]
+} -result {1 1}
+
+test weights-swapped-sign {a step of the wrong sign fails} -body {
+    set path [makeFile {} steps_swapped.txt]
+    set handle [open [file join $cases steps_ideal.txt] r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^11 (\S+) (\S+)$} $text {11 \2 \1}]
+    close $handle
+    weights::read_steps $path
+} -returnCodes error -match glob -result {*not positive*}
+
+test weights-garbled {a garbled row fails} -body {
+    weights::read_steps [file join $cases steps_garbled.txt]
+} -returnCodes error -match glob -result {unreadable*}
+
+test weights-short {a short step file fails} -body {
+    weights::read_steps [file join $cases steps_short.txt]
+} -returnCodes error -match glob -result {expected 22*}
+
+test weights-missing {a missing step file fails} -body {
+    weights::read_steps [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no step file*}
+
+# line fit
+test fit-known {a straight line has its slope, offset and no deviation} -body {
+    lassign [linefit::fit {1 2 3 4} {5 7 9 11}] slope offset worst
+    list [near $slope 2] [near $offset 3] [near $worst 0]
+} -result {1 1 1}
+
+test fit-deviation {one code 1.5 off a line shows in the worst deviation} -body {
+    lassign [linefit::fit {0 1 2 3 4 5} {0 10 20 31.5 40 50}] slope offset worst
+    expr {$worst > 0.8 && $worst < 1.5}
+} -result 1
+
+test fit-degenerate {equal inputs fail} -body {
+    linefit::fit {1 1 1} {2 3 4}
+} -returnCodes error -match glob -result {*distinct*}
+
+# dc figures from a synthetic record
+test dc-ideal {six ideal codes give no bad conversion and the gain of the full scale} -body {
+    set codes [concat 0 [ideal_codes $inputs 0.736]]
+    set figures [dc::figures [make_record $first $period $codes] $conditions]
+    list [dict get $figures bad_conversions] [expr {[dict get $figures inl_lsb] <= 0.5}] \
+        [near [dict get $figures gain_error_pct] -8.0 0.3]
+} -result {0 1 1}
+
+test dc-half-gain {half the gain doubles the fitted full scale} -body {
+    set codes [concat 0 [ideal_codes [lmap x $inputs {expr {$x / 2.0}}] 0.736]]
+    set figures [dc::figures [make_record $first $period $codes] $conditions]
+    near [dict get $figures gain_error_pct] 84.0 0.6
+} -result 1
+
+test dc-missing-strobe {a record one conversion short counts one bad conversion} -body {
+    set codes [concat 0 [lrange [ideal_codes $inputs 0.736] 0 4]]
+    set figures [dc::figures [make_record $first $period $codes] $conditions]
+    list [dict get $figures bad_conversions] [dict exists $figures inl_lsb]
+} -result {1 0}
+
+test dc-false-strobe {a strobe one clock after reset counts as bad} -body {
+    set codes [concat 0 [ideal_codes $inputs 0.736]]
+    set early [list [list [expr {$first - 16 * $period}] 0]]
+    set figures [dc::figures [make_record $first $period $codes $early] $conditions]
+    list [dict get $figures bad_conversions] [dict exists $figures inl_lsb]
+} -result {1 0}
+
+test dc-order-and-rail {codes out of order or at a rail are bad} -body {
+    set codes [concat 0 [ideal_codes $inputs 0.736]]
+    lset codes 3 [lindex $codes 2]
+    lset codes 6 1023
+    set figures [dc::figures [make_record $first $period $codes] $conditions]
+    list [dict get $figures bad_conversions] [dict exists $figures inl_lsb]
+} -result {2 0}
+
+test dc-flat-codes {six equal codes are bad and fit no line} -body {
+    set figures [dc::figures [make_record $first $period {0 0 0 0 0 0 0}] $conditions]
+    list [dict get $figures bad_conversions] [dict exists $figures inl_lsb]
+} -result {6 0}
+
+test dc-garbled-record {a garbled record line fails} -body {
+    set path [makeFile "time code valid\n0 0 0\n1e-9 x 0" record_garbled.txt]
+    strobes::read_record $path {time code valid}
+} -returnCodes error -match glob -result {unreadable*}
+
+test dc-missing-column {a record without the valid column fails} -body {
+    set path [makeFile "time code\n0 0\n1e-9 0" record_short.txt]
+    strobes::read_record $path {time code valid}
+} -returnCodes error -match glob -result {*no column valid*}
+
+test conditions-missing {conditions without an input list fail} -body {
+    set path [makeFile "first_strobe 6e-7\nperiod 3.125e-8\nvref 0.8" conditions_short.txt]
+    dc::figures [make_record $first $period {0 1 2 3 4 5 6}] [conditions::load $path]
+} -returnCodes error -match glob -result {conditions lack input}
+
+# vref error at the comparator clock edges
+test vref-worst {the largest error is found in either order} -body {
+    set rows {}
+    foreach {time clock vref} {0 0 0.8 1e-9 1 0.8012 2e-9 0 0.8 3e-9 1 0.7995 4e-9 0 0.8} {
+        lappend rows [list $time $clock $vref]
+    }
+    set reversed {}
+    foreach {time clock vref} {0 0 0.8 1e-9 1 0.7995 2e-9 0 0.8 3e-9 1 0.8012 4e-9 0 0.8} {
+        lappend reversed [list $time $clock $vref]
+    }
+    list [near [dc::vref_error $rows 0.8 0 1] 0.0012] [near [dc::vref_error $reversed 0.8 0 1] 0.0012]
+} -result {1 1}
+
+test vref-no-edge {no clock edge in the window fails} -body {
+    dc::vref_error {{0 0 0.8} {1e-9 0 0.8}} 0.8 0 1
+} -returnCodes error -match glob -result {no comparator clock edge*}
+
+# ripple shift
+test ripple-known {the largest rippled shift from the quiet mean} -body {
+    set codes {500 972 972 972 975 970 972 969 972}
+    set rippled [dict create first_strobe $first period $period]
+    lassign [ripple_figures [make_record $first $period $codes] $rippled] read shift
+    near $shift 3.0
+} -result 1
+
+test ripple-short {a record with eight strobes fails} -body {
+    set rippled [dict create first_strobe $first period $period]
+    ripple_figures [make_record $first $period {500 972 972 972 975 970 972 969}] $rippled
+} -returnCodes error -match glob -result {expected nine strobes*}
+
+set failed $tcltest::numTests(Failed)
+set passed $tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
