@@ -1,0 +1,52 @@
+.subckt comparator VDDA VSS IBIAS CLKC INP INN OUTP OUTN
+
+* clock inverter
+XCP clkb CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, edges well inside a half cycle
+XCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, edges well inside a half cycle
+
+* tail: bias units, then the clocked switch
+XT1 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT2 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT3 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT4 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT5 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT6 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT7 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT8 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XTS tail clkb tsrc VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so the switch drops little headroom at ss_cold
+
+* input pair
+XIP fp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt for 0.9 V at ss_cold, well at VDDA lifts the tail at 0.55 V hot, 8 um2 for offset, about 20 fF of gate
+XIN fn INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt for 0.9 V at ss_cold, well at VDDA lifts the tail at 0.55 V hot, 8 um2 for offset, about 20 fF of gate
+
+* first-stage load and reset
+XCFP fp VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF sets the integration time and so the noise
+XCFN fn VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF sets the integration time and so the noise
+XRP fp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, clears the load well within the reset phase
+XRN fn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, clears the load well within the reset phase
+
+* second stage
+XGP ap fp VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ trips at the nmos threshold while the input pair is still saturated, long for matching
+XGN an fn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ trips at the nmos threshold while the input pair is still saturated, long for matching
+XLNP xp xn ap VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, referred to the input by the first-stage gain
+XLNN xn xp an VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, referred to the input by the first-stage gain
+XLPP xp xn VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, referred to the input by the first-stage gain
+XLPN xn xp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, referred to the input by the first-stage gain
+XPRP xp CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge only
+XPRN xn CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge only
+
+* buffers and nor latch
+XBPP yp xp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the latch state off xp
+XBPN yp xp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the latch state off xp
+XBNP yn xn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the latch state off xn
+XBNN yn xn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the latch state off xn
+XSP1 sp yp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sized up to match the nmos pull-down
+XSP2 OUTP OUTN sp VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sized up to match the nmos pull-down
+XSN1 OUTP yp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one buf_2 input of load
+XSN2 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one buf_2 input of load
+XSP3 sn yn VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sized up to match the nmos pull-down
+XSP4 OUTN OUTP sn VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sized up to match the nmos pull-down
+XSN3 OUTN yn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one buf_2 input of load
+XSN4 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one buf_2 input of load
+
+.ends
