@@ -5,9 +5,18 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test test-measure test-logic signoff pending codes clean
+.PHONY: all setup rtl check test test-measure test-logic signoff pending codes clean
 
 all: rtl
+
+# debian packages that the scripts use; the eda tools and the kit come with the machine image
+setup:
+	@for tool in signoff ngspice iverilog vvp; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl procps >/dev/null
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
 
@@ -34,9 +43,13 @@ test: test-measure test-logic
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
+check: setup
+	$(MAKE) --no-print-directory test
+
 # the converter at typical, with the codes it gave for the six dc inputs
-codes: rtl
+codes: setup rtl
 	$(SIGNOFF) sim signoff/adc.toml dc --corner tt
+	@cat $(BUILD)/signoff/adc.sim.dc/spec/dc/tt/post.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,3 +1,3 @@
 * nominal differential full scale (peak) of the converter, from the dac's capacitances
 * taken from the dac_weights bench at tt (full_scale_mv), with the comparator and switch loads on the top plates
-.param full_scale=0.736
+.param full_scale=0.7497
