@@ -3,10 +3,7 @@
 
 source [file join [file dirname [info script]] lib weights.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-if {$argc > 0} {
-    set folder [lindex $argv 0]
-}
+set folder [files::run_folder $argv]
 if {[catch {
     lassign [weights::read_steps [file join $folder steps.txt]] steps_p steps_n
     set figures [weights::figures $steps_p $steps_n]

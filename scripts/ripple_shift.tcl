@@ -20,10 +20,7 @@ proc ripple_figures {rows conditions} {
 }
 
 if {[info script] eq $argv0} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {$argc > 0} {
-        set folder [lindex $argv 0]
-    }
+    set folder [files::run_folder $argv]
     if {[catch {
         set rows [strobes::read_record [file join $folder codes.txt] {time code valid}]
         set conditions [conditions::load [file join $folder conditions.txt]]

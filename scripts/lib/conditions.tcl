@@ -1,14 +1,11 @@
 # bench conditions that a deck writes beside its record, one "key value ..." line each
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval conditions {}
 
 proc conditions::load {path} {
-    if {![file exists $path]} {
-        error "no conditions file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [files::lines $path "conditions file"]
     set result [dict create]
     foreach line $lines {
         set key [lindex $line 0]

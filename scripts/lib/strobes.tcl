@@ -1,15 +1,12 @@
 # codes read at valid strobes from a sampled record of the converter outputs
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval strobes {}
 
 # columns by name from a wrdata file written with wr_singlescale and wr_vecnames
 proc strobes::read_record {path names} {
-    if {![file exists $path]} {
-        error "no record $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [files::lines $path record]
     set header [lindex $lines 0]
     set columns {}
     foreach name $names {

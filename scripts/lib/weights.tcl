@@ -1,5 +1,7 @@
 # dac weights and redundancy from measured group steps
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval weights {
     variable step_lsb {192 128 64 48 32 16 16 8 4 2 1}
     variable msb_decisions 6
@@ -7,12 +9,7 @@ namespace eval weights {
 
 # reads "index before after" rows, 22 of them: p groups for decisions 1 to 11, then n groups
 proc weights::read_steps {path} {
-    if {![file exists $path]} {
-        error "no step file $path"
-    }
-    set handle [open $path r]
-    set rows [split [string trim [read $handle]] "\n"]
-    close $handle
+    set rows [files::lines $path "step file"]
     if {[llength $rows] != 22} {
         error "expected 22 step rows in $path, found [llength $rows]"
     }
