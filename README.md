@@ -60,7 +60,7 @@ Every figure below comes from one run of `signoff run signoff/adc.toml` on 2026-
 
 The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 52, 236, 420, 604, 787 and 971 at tt, 54, 237, 420, 604, 787 and 969 at ss_cold, and 50, 234, 419, 604, 789 and 973 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error at the comparator clock edges misses the plan's 0.5 mV budget at ff_hot by 17 uV. It is a project row, and the converter's own rows are met there.
 
-What is not built yet (the real-number model and its sine fit, the agreement bench, the logic bench around the model, the OpenROAD flow, the drawn DAC array and the four planted faults) stands in `signoff/pending`, which CI prints. The block benches have not yet been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors).
+The unmet VREF budget stands in `signoff/pending` too. What is not built yet (the real-number model and its sine fit, the agreement bench, the logic bench around the model, the OpenROAD flow, the drawn DAC array and the four planted faults) stands in `signoff/pending`, which CI prints. The block benches have not yet been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors).
 
 ## Layout of the repository
 
@@ -83,4 +83,4 @@ The sign-off tool `signoff` must be installed; the project judges nothing itself
 | `make codes` | runs the whole converter on transistors at tt and prints the six codes and the dc figures |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `make check` took 6 minutes of wall time on 8 cores (2026-12-23). While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 6 min 21 s of wall time on 8 cores in a fresh clone with an empty HOME, on 2026-12-23, and ended in SIGNOFF OPEN with every open item on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
