@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of caret-bridge was reviewed before design work by reviewers who had no part in it. Each finding below was shown on a concrete case, and the plan carries every fix. The last column names the test or run of this repository that covers the finding, or the pending row under which that part is still to come.
+The plan of caret-bridge was reviewed before design work by reviewers who had no part in it. Each finding below was shown on a concrete case, and the plan carries every fix. The figures of the failing cases are the reviewers' hand calculations. The figures of the fixes come from design runs of the blocks on the schematic: the main follower's current and gm2 from operating points of the reference buffer over the three corners, the dummy size from the estimate of node X in the array's netlist. The last column names the test or run of this repository that covers the finding, or the pending row under which that part is still to come.
 
 .. list-table::
    :header-rows: 1

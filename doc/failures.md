@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. The figures in it come from block runs with `signoff sim` on the schematic at the corners named, made while each block was designed, and from the first whole-converter runs of the dc deck at tt.
 
 ## Converter and measurements
 
