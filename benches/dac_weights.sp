@@ -116,8 +116,8 @@ let k = 0
 repeat 22
   let tbefore = tstart + k*tpitch - 1n
   let tafter = tstart + k*tpitch + 18n
-  meas tran vbefore find vdiff at=$&tbefore
-  meas tran vafter find vdiff at=$&tafter
+  meas tran vbefore find vdiff at=$&tbefore > /dev/null
+  meas tran vafter find vdiff at=$&tafter > /dev/null
   echo $&k $&vbefore $&vafter >> steps.txt
   let vbefore = 0
   let vafter = 0

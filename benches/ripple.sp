@@ -1,9 +1,6 @@
 ripple: a near-full-scale input, two quiet conversions, then six with a square ripple on vdda
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/spice/refbuf.sp
-.include $ROOT/spice/adc_core.sp
-.include $ROOT/spice/adc_top.sp
+.include $ROOT/benches/converter.inc
 .include $ROOT/benches/full_scale.inc
 
 * clock timing: reset released at a falling edge, rising edge n after release at trel + period/2 + (n - 1) period
@@ -22,40 +19,9 @@ vcentre vdda_mid vdda_dc pwl(0 0 {ton} 0 {ton+1n} -0.025)
 vripple vdda vdda_mid pulse(0 0.05 {ton} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 vddd vddd 0 {vddd}
 
-* reference input through the bench source
-vrefin refin_src 0 0.8
-rrefin refin_src refin 1k
-
-* differential input at 0.9 V common mode through 1 kOhm with 5 pF at the pins
+* differential input sources at 0.9 V common mode
 vinp inp_src 0 {0.9 + dinput/2}
 vinn inn_src 0 {0.9 - dinput/2}
-rinp inp_src vinp 1k
-rinn inn_src vinn 1k
-cinp vinp 0 5p
-cinn vinn 0 5p
-
-* 32 MHz clock and reset through 50 Ohm with 1 ns edges, 1 pF of pin and pad at each
-vclk clk_src 0 pulse(0 {vddd} {edge1 - 2*period} 1n 1n {period/2 - 1n} {period})
-rclk clk_src clk 50
-cclk clk 0 1p
-vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vddd})
-rrst rst_src rst_n 50
-crst rst_n 0 1p
-
-xadc vdda vddd 0 vinp vinn refin clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid adc_top
-
-* output pin loads
-ccode9 code9 0 10f
-ccode8 code8 0 10f
-ccode7 code7 0 10f
-ccode6 code6 0 10f
-ccode5 code5 0 10f
-ccode4 code4 0 10f
-ccode3 code3 0 10f
-ccode2 code2 0 10f
-ccode1 code1 0 10f
-ccode0 code0 0 10f
-cvalid valid 0 10f
 
 .csparam tend={tend}
 .csparam period={period}

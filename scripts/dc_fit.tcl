@@ -5,10 +5,10 @@ source [file join [file dirname [info script]] lib dc.tcl]
 
 set folder [files::run_folder $argv]
 if {[catch {
-    set rows [strobes::read_record [file join $folder codes.txt] {time code valid}]
+    set rows [strobes::read_record [file join $folder codes.txt] {time code valid clkc vref}]
     set conditions [conditions::load [file join $folder conditions.txt]]
     set figures [dc::figures $rows $conditions]
-    set clock_rows [strobes::read_record [file join $folder codes.txt] {time clkc vref}]
+    set clock_rows [lmap row $rows {lassign $row time code valid clock vref; list $time $clock $vref}]
     lassign [conditions::get $conditions window] from to
     set vref_error [dc::vref_error $clock_rows [conditions::get $conditions static_vref] $from $to]
 } message]} {

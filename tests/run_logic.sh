@@ -7,8 +7,6 @@ mkdir -p build/rtl
 iverilog -g2012 -Wall -Wno-timescale -o build/rtl/sar_logic_tb.vvp \
   tests/sar_logic_tb.sv rtl/sar_logic.sv
 
-iverilog -g2012 -o build/rtl/sar_cosim.vvp rtl/sar_cosim.sv rtl/sar_logic.sv
-
 status=0
 vvp -n build/rtl/sar_logic_tb.vvp > build/rtl/sar_logic_tb.log || status=$?
 grep -E '^(FAIL|error) ' build/rtl/sar_logic_tb.log || true

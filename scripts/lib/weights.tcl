@@ -3,8 +3,11 @@
 source [file join [file dirname [info script]] files.tcl]
 
 namespace eval weights {
-    variable step_lsb {192 128 64 48 32 16 16 8 4 2 1}
     variable msb_decisions 6
+}
+
+proc weights::sum {values} {
+    tcl::mathop::+ 0.0 {*}$values
 }
 
 # reads "index before after" rows, 22 of them: p groups for decisions 1 to 11, then n groups
@@ -42,25 +45,13 @@ proc weights::read_steps {path} {
 
 # weights in lsb of one side, with 1 LSB set so that the eleven steps span 511 LSB
 proc weights::side_weights {steps} {
-    set total 0.0
-    foreach step $steps {
-        set total [expr {$total + $step}]
-    }
-    set lsb [expr {$total / 511.0}]
+    set lsb [expr {[sum $steps] / 511.0}]
     set result {}
     foreach step $steps {
         lappend result [expr {2.0 * $step / $lsb}]
     }
     lappend result 1.0
     return $result
-}
-
-proc weights::later_sum {weights j} {
-    set sum 0.0
-    foreach weight [lrange $weights [expr {$j + 1}] end] {
-        set sum [expr {$sum + $weight}]
-    }
-    return $sum
 }
 
 # least redundancy over msb-array decisions and greatest excess over binary lsb-array decisions
@@ -72,7 +63,7 @@ proc weights::figures {steps_p steps_n} {
     foreach steps [list $steps_p $steps_n] {
         set weights [side_weights $steps]
         for {set j 0} {$j < 11} {incr j} {
-            set later [later_sum $weights $j]
+            set later [sum [lrange $weights [expr {$j + 1}] end]]
             set weight [lindex $weights $j]
             if {$j < $msb_decisions} {
                 set margin [expr {min($margin, $later - $weight)}]
@@ -86,11 +77,7 @@ proc weights::figures {steps_p steps_n} {
             set ratio_error $error
         }
     }
-    set total 0.0
-    foreach step [concat $steps_p $steps_n] {
-        set total [expr {$total + $step}]
-    }
-    set full_scale [expr {1000.0 * ($total / 2.0) * 512.0 / 511.0}]
+    set full_scale [expr {1000.0 * ([sum [concat $steps_p $steps_n]] / 2.0) * 512.0 / 511.0}]
     return [dict create msb_margin_lsb $margin lsb_excess_lsb $excess \
         lsb_ratio_error_pct $ratio_error full_scale_mv $full_scale]
 }
