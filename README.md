@@ -33,7 +33,7 @@ The nominal differential full scale is +-750 mV (dac_weights at tt), against +-V
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/adc.toml` on 2026-12-23, on the circuits and benches of commit 7bc0a62, simulated on the schematic (no layout is drawn yet). Rows named in the left column are the specification's; the others are the project's own rows, which print the plan's budgets and gate nothing.
+Every figure below comes from `signoff run signoff/adc.toml` on 2026-12-23, simulated on the schematic (no layout is drawn yet). The run on commit 7bc0a62 made them, and the CI run of commit 90cbdde in a fresh clone gave the same figures, the ngspice analysis times aside. Rows named in the left column are the specification's; the others are the project's own rows, which print the plan's budgets and gate nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -83,4 +83,4 @@ The sign-off tool `signoff` must be installed; the project judges nothing itself
 | `make codes` | runs the whole converter on transistors at tt and prints the six codes and the dc figures |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `bash .ci/run` (a clean build and `make check`) took 6 min 21 s of wall time on 8 cores in a fresh clone with an empty HOME, on 2026-12-23, and ended in SIGNOFF OPEN with every open item on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 4 min 39 s of wall time on 8 cores in a fresh clone of commit 90cbdde with an empty HOME, on 2026-12-23, and ended in SIGNOFF OPEN with every open item on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
