@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl check test test-measure test-logic signoff pending codes clean
+.PHONY: all setup rtl check test test-measure test-logic signoff pending codes crossings clean
 
 all: rtl
 
@@ -50,6 +50,18 @@ check: setup
 codes: setup rtl
 	$(SIGNOFF) sim signoff/adc.toml dc --corner tt
 	@cat $(BUILD)/signoff/adc.sim.dc/spec/dc/tt/post.log
+
+# each block's shortest bench and the dc deck at the crossings of the ranges, outside ci;
+# a point whose run fails still gets its entry, and the target fails after writing the table
+CROSSING_POINTS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := sampler comparator_noise buffer_loop startup buffer_ripple dac_weights dc
+crossings: setup rtl
+	@for point in $(CROSSING_POINTS); do \
+	  $(SIGNOFF) sim crossings/adc.toml $(CROSSING_BENCHES) --corner $$point --samples 0 -j 4 \
+	    --out $(BUILD)/crossings/$$point > $(BUILD)/crossings-$$point.log 2>&1 || true; \
+	done
+	tclsh scripts/crossings.tcl doc/crossings.md $$(git rev-parse --short HEAD) \
+	  $(foreach point,$(CROSSING_POINTS),$(point) $(BUILD)/crossings/$(point))
 
 clean:
 	rm -rf $(BUILD)

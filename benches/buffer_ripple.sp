@@ -1,71 +1,12 @@
 reference buffer under supply ripple
 .include $ROOT/spice/refbuf.sp
 
-* quiet supply to 1 us, then 50 mV p-p square ripple at 7.3 MHz with 1 ns edges
-VDDA VDDA 0 pwl(
-+ 0 {vdd}
-+ 1000n {vdd}
-+ 1001.00n {vdd+0.025}
-+ 1068.49n {vdd+0.025}
-+ 1069.49n {vdd-0.025}
-+ 1136.99n {vdd-0.025}
-+ 1137.99n {vdd+0.025}
-+ 1205.48n {vdd+0.025}
-+ 1206.48n {vdd-0.025}
-+ 1273.97n {vdd-0.025}
-+ 1274.97n {vdd+0.025}
-+ 1342.47n {vdd+0.025}
-+ 1343.47n {vdd-0.025}
-+ 1410.96n {vdd-0.025}
-+ 1411.96n {vdd+0.025}
-+ 1479.45n {vdd+0.025}
-+ 1480.45n {vdd-0.025}
-+ 1547.95n {vdd-0.025}
-+ 1548.95n {vdd+0.025}
-+ 1616.44n {vdd+0.025}
-+ 1617.44n {vdd-0.025}
-+ 1684.93n {vdd-0.025}
-+ 1685.93n {vdd+0.025}
-+ 1753.42n {vdd+0.025}
-+ 1754.42n {vdd-0.025}
-+ 1821.92n {vdd-0.025}
-+ 1822.92n {vdd+0.025}
-+ 1890.41n {vdd+0.025}
-+ 1891.41n {vdd-0.025}
-+ 1958.90n {vdd-0.025}
-+ 1959.90n {vdd+0.025}
-+ 2027.40n {vdd+0.025}
-+ 2028.40n {vdd-0.025}
-+ 2095.89n {vdd-0.025}
-+ 2096.89n {vdd+0.025}
-+ 2164.38n {vdd+0.025}
-+ 2165.38n {vdd-0.025}
-+ 2232.88n {vdd-0.025}
-+ 2233.88n {vdd+0.025}
-+ 2301.37n {vdd+0.025}
-+ 2302.37n {vdd-0.025}
-+ 2369.86n {vdd-0.025}
-+ 2370.86n {vdd+0.025}
-+ 2438.36n {vdd+0.025}
-+ 2439.36n {vdd-0.025}
-+ 2506.85n {vdd-0.025}
-+ 2507.85n {vdd+0.025}
-+ 2575.34n {vdd+0.025}
-+ 2576.34n {vdd-0.025}
-+ 2643.84n {vdd-0.025}
-+ 2644.84n {vdd+0.025}
-+ 2712.33n {vdd+0.025}
-+ 2713.33n {vdd-0.025}
-+ 2780.82n {vdd-0.025}
-+ 2781.82n {vdd+0.025}
-+ 2849.32n {vdd+0.025}
-+ 2850.32n {vdd-0.025}
-+ 2917.81n {vdd-0.025}
-+ 2918.81n {vdd+0.025}
-+ 2986.30n {vdd+0.025}
-+ 2987.30n {vdd-0.025}
-+ 3054.79n {vdd-0.025}
-+ )
+* supply: quiet to 1 us, then 50 mV p-p square ripple at 7.3 MHz with 1 ns edges, as in the ripple deck
+.param ton=1u
+.param ripple_period={1/7.3meg}
+vdda vdda_dc 0 {vdd}
+vcentre vdda_mid vdda_dc pwl(0 0 {ton} 0 {ton+1n} -0.025)
+vripple VDDA vdda_mid pulse(0 0.05 {ton} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 VREF0 REF0 0 0.8
 RIN REF0 VREF_IN 1k
 

@@ -1,6 +1,6 @@
 comparator input-referred noise and decision time
 
-.param cm=0.55 small=0.14m large=10m
+.param cm=0.50 small=0.14m large=10m
 .param period=31.25n delay=10n edge=1n
 .param clk0={delay+edge/2}
 .csparam vdda={vdd}
@@ -62,7 +62,7 @@ rnzn xnz.fn nzdi 1k noisy=0
 set num_threads=1
 save v(clkc) v(outp) v(outn) v(xdut.clkb) v(xdut.xp) v(xdut.xn) v(xdut.fp) v(xdut.fn)
 set worst = 0
-foreach level 0.55 0.9
+foreach level 0.5 0.9
   alterparam cm = $level
   reset
 
@@ -99,8 +99,8 @@ foreach level 0.55 0.9
   let sigma = sqrt(total[length(total)-1])*1e6
   set sigma_s = "$&sigma"
   echo "cm $level: integration $tint_s s, first stage at $vmid_s V"
-  if $level = 0.55
-    echo "noise_cm055_uv = $sigma_s"
+  if $level = 0.5
+    echo "noise_cm050_uv = $sigma_s"
     let decision_ns = $decision_s*1e9
     echo "decision_ns = $&decision_ns"
   else

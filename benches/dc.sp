@@ -33,6 +33,7 @@ vinn inn_src 0 pwl(0 0.9 {tin1} 0.9 {tin1+1n} {0.9-d1/2} {tin2} {0.9-d1/2} {tin2
 .csparam from={edge1 + 16*period}
 .csparam vth={vddd/2}
 .csparam supply={vdd}
+.csparam decision_level={vdd/2}
 .csparam d1={d1}
 .csparam d2={d2}
 .csparam d3={d3}
@@ -43,7 +44,7 @@ vinn inn_src 0 pwl(0 0.9 {tin1} 0.9 {tin1+1n} {0.9-d1/2} {tin2} {0.9-d1/2} {tin2
 
 .control
 set num_threads=1
-save i(vdda) v(valid) v(xadc.clkc) v(xadc.xcore.vref) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save i(vdda) v(valid) v(xadc.clkc) v(xadc.xcore.vref) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.xcore.xcmp.xp) v(xadc.xcore.xcmp.xn) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 0.1n $&tend
 rusage time
 
@@ -56,16 +57,20 @@ echo period $&period >> conditions.txt
 echo vref 0.8 >> conditions.txt
 echo static_vref $&vref_static >> conditions.txt
 echo window $&from $&tend >> conditions.txt
+echo decision_level $&decision_level >> conditions.txt
 echo input $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 >> conditions.txt
 
 let code = (v(code0) gt vth) + 2*(v(code1) gt vth) + 4*(v(code2) gt vth) + 8*(v(code3) gt vth) + 16*(v(code4) gt vth) + 32*(v(code5) gt vth) + 64*(v(code6) gt vth) + 128*(v(code7) gt vth) + 256*(v(code8) gt vth) + 512*(v(code9) gt vth)
 let valid = v(valid) gt vth
 let clkc = v(xadc.clkc) gt vth
 let vref = v(xadc.xcore.vref)
-linearize code valid clkc vref
+let cm = (v(xadc.xcore.topp) + v(xadc.xcore.topn))/2
+let xp = v(xadc.xcore.xcmp.xp)
+let xn = v(xadc.xcore.xcmp.xn)
+linearize code valid clkc vref cm xp xn
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt code valid clkc vref
+wrdata codes.txt code valid clkc vref cm xp xn
 .endc
 
 .end

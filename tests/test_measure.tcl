@@ -127,6 +127,14 @@ test dc-ideal {six ideal codes give no bad conversion and the gain of the full s
         [near [dict get $figures gain_error_pct] -8.0 0.3]
 } -result {0 1 1}
 
+test dc-offset {codes shifted up or down show the shift, with its sign, at zero input} -body {
+    set up [lmap code [ideal_codes $inputs 0.736] {expr {$code + 20}}]
+    set down [lmap code [ideal_codes $inputs 0.736] {expr {$code - 20}}]
+    set high [dc::figures [make_record $first $period [concat 0 $up]] $conditions]
+    set low [dc::figures [make_record $first $period [concat 0 $down]] $conditions]
+    list [near [dict get $high offset_lsb] 20 0.5] [near [dict get $low offset_lsb] -20 0.5]
+} -result {1 1}
+
 test dc-half-gain {half the gain doubles the fitted full scale} -body {
     set codes [concat 0 [ideal_codes [lmap x $inputs {expr {$x / 2.0}}] 0.736]]
     set figures [dc::figures [make_record $first $period $codes] $conditions]
@@ -174,22 +182,74 @@ test conditions-missing {conditions without an input list fail} -body {
     dc::figures [make_record $first $period {0 1 2 3 4 5 6}] [conditions::load $path]
 } -returnCodes error -match glob -result {conditions lack input}
 
-# vref error at the comparator clock edges
-test vref-worst {the largest error is found in either order} -body {
-    set rows {}
-    foreach {time clock vref} {0 0 0.8 1e-9 1 0.8012 2e-9 0 0.8 3e-9 1 0.7995 4e-9 0 0.8} {
-        lappend rows [list $time $clock $vref]
-    }
-    set reversed {}
-    foreach {time clock vref} {0 0 0.8 1e-9 1 0.7995 2e-9 0 0.8 3e-9 1 0.8012 4e-9 0 0.8} {
-        lappend reversed [list $time $clock $vref]
-    }
-    list [near [dc::vref_error $rows 0.8 0 1] 0.0012] [near [dc::vref_error $reversed 0.8 0 1] 0.0012]
+# vref error over the integration windows
+proc window_rows {samples} {
+    lmap {time clock vref node_p node_n} $samples {list $time $clock $vref $node_p $node_n}
+}
+
+test vref-worst {the largest error inside a window is found in either order} -body {
+    set one [window_rows {0 0 0.8 1.8 1.8  1e-9 1 0.8012 1.8 1.8  2e-9 1 0.8 0.2 1.8  3e-9 0 0.8 1.8 1.8
+        4e-9 1 0.7995 1.8 1.8  5e-9 1 0.8 1.8 0.2  6e-9 0 0.8 1.8 1.8}]
+    set other [window_rows {0 0 0.8 1.8 1.8  1e-9 1 0.7995 1.8 1.8  2e-9 1 0.8 0.2 1.8  3e-9 0 0.8 1.8 1.8
+        4e-9 1 0.8012 1.8 1.8  5e-9 1 0.8 1.8 0.2  6e-9 0 0.8 1.8 1.8}]
+    list [near [dc::vref_error $one 0.8 0.9 0 1] 0.0012] [near [dc::vref_error $other 0.8 0.9 0 1] 0.0012]
 } -result {1 1}
 
+test vref-after-decision {an error after the decision is outside the window} -body {
+    set rows [window_rows {0 0 0.8 1.8 1.8  1e-9 1 0.8003 1.8 1.8  2e-9 1 0.8 0.2 1.8  3e-9 1 0.8030 0.1 1.8
+        4e-9 0 0.8 1.8 1.8}]
+    near [dc::vref_error $rows 0.8 0.9 0 1] 0.0003
+} -result 1
+
+test vref-before-decision {an error between the edge and a late decision counts} -body {
+    set rows [window_rows {0 0 0.8 1.8 1.8  1e-9 1 0.8003 1.8 1.8  2e-9 1 0.8030 1.0 1.0  3e-9 1 0.8 1.8 0.2
+        4e-9 0 0.8 1.8 1.8}]
+    near [dc::vref_error $rows 0.8 0.9 0 1] 0.0030
+} -result 1
+
 test vref-no-edge {no clock edge in the window fails} -body {
-    dc::vref_error {{0 0 0.8} {1e-9 0 0.8}} 0.8 0 1
+    dc::vref_error [window_rows {0 0 0.8 1.8 1.8  1e-9 0 0.8 1.8 1.8}] 0.8 0.9 0 1
 } -returnCodes error -match glob -result {no comparator clock edge*}
+
+# top-plate common mode at the last comparison
+proc conversion_rows {period bursts} {
+    set rows {}
+    set time 0.0
+    foreach burst $bursts {
+        foreach common_mode $burst {
+            lappend rows [list $time 0 0.9] [list [expr {$time + $period / 2}] 1 $common_mode]
+            set time [expr {$time + $period}]
+        }
+        lappend rows [list $time 0 0.9]
+        set time [expr {$time + 4 * $period}]
+    }
+    return $rows
+}
+
+proc falling {start count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [expr {$start - 0.03 * $i}]
+    }
+    return $values
+}
+
+test cm-last-comparison {the lowest common mode at a twelfth comparison, in either order} -body {
+    set lower [falling 0.88 12]
+    set higher [falling 0.90 12]
+    set one [dc::final_common_mode [conversion_rows $period [list $lower $higher]] $period 0 1]
+    set other [dc::final_common_mode [conversion_rows $period [list $higher $lower]] $period 0 1]
+    list [near $one 0.55] [near $other 0.55]
+} -result {1 1}
+
+test cm-partial-conversion {a conversion cut short by the window is left out} -body {
+    set rows [conversion_rows $period [list [falling 0.90 12] [falling 0.60 5]]]
+    near [dc::final_common_mode $rows $period 0 1] 0.57
+} -result 1
+
+test cm-no-conversion {a record with no whole conversion fails} -body {
+    dc::final_common_mode [conversion_rows $period [list [falling 0.90 11]]] $period 0 1
+} -returnCodes error -match glob -result {no whole conversion*}
 
 # ripple shift
 test ripple-known {the largest rippled shift from the quiet mean} -body {

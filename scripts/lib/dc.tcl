@@ -43,20 +43,34 @@ proc dc::figures {rows conditions} {
     dict set result inl_lsb $worst
     dict set result gain_error_pct [expr {100.0 * ($full_scale / $vref - 1.0)}]
     dict set result fitted_full_scale_mv [expr {1000.0 * $full_scale}]
+    # code of the fitted line at zero input, against mid-scale
+    dict set result offset_lsb [expr {$offset - 511.5}]
     return $result
 }
 
-# largest vref error at the comparator's clock edges between two times, against its static value
-proc dc::vref_error {rows static from to} {
+# largest vref error against its static value over each integration window, from the rising
+# comparator clock to the decision, when either second-stage node falls through the decision level;
+# a window with no decision runs to the falling clock
+proc dc::vref_error {rows static level from to} {
     set worst {}
     set previous 1
+    set open 0
     foreach row $rows {
-        lassign $row time clock vref
+        lassign $row time clock vref node_p node_n
         set high [expr {$clock > 0.5}]
         if {$high && !$previous && $time >= $from && $time <= $to} {
+            set open 1
+        }
+        if {$open && !$high} {
+            set open 0
+        }
+        if {$open} {
             set error [expr {abs($vref - $static)}]
             if {$worst eq {} || $error > $worst} {
                 set worst $error
+            }
+            if {min($node_p, $node_n) < $level} {
+                set open 0
             }
         }
         set previous $high
@@ -65,4 +79,41 @@ proc dc::vref_error {rows static from to} {
         error "no comparator clock edge between $from and $to"
     }
     return $worst
+}
+
+# lowest top-plate common mode at the last comparison of each whole conversion, a burst of
+# twelve rising comparator clocks with gaps of at most two periods
+proc dc::final_common_mode {rows period from to} {
+    set bursts {}
+    set burst {}
+    set last {}
+    set previous 1
+    foreach row $rows {
+        lassign $row time clock common_mode
+        set high [expr {$clock > 0.5}]
+        if {$high && !$previous && $time >= $from && $time <= $to} {
+            if {$last ne {} && $time - $last > 2.0 * $period} {
+                lappend bursts $burst
+                set burst {}
+            }
+            lappend burst $common_mode
+            set last $time
+        }
+        set previous $high
+    }
+    lappend bursts $burst
+    set lowest {}
+    foreach burst $bursts {
+        if {[llength $burst] != 12} {
+            continue
+        }
+        set common_mode [lindex $burst end]
+        if {$lowest eq {} || $common_mode < $lowest} {
+            set lowest $common_mode
+        }
+    }
+    if {$lowest eq {}} {
+        error "no whole conversion of twelve comparisons between $from and $to"
+    }
+    return $lowest
 }
