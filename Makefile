@@ -1,11 +1,12 @@
 # caret-bridge build and test targets
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl check test test-measure test-logic signoff pending codes clean
+.PHONY: all setup rtl layout check test test-measure test-logic signoff pending codes clean
 
 all: rtl
 
@@ -24,6 +25,15 @@ $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_cosim.sv rtl/sar_logic.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/sar_cosim.sv rtl/sar_logic.sv
 
+layout: $(BUILD)/layout/dac_array.gds
+
+# magic goes on past a script error, so a missing gds is the failure
+$(BUILD)/layout/dac_array.gds: layout/dac_array.tcl
+	rm -f $@
+	mkdir -p $(BUILD)/layout
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl </dev/null >$(BUILD)/layout/dac_array.log 2>&1 || { cat $(BUILD)/layout/dac_array.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/dac_array.log; echo "layout: $@ was not written" >&2; exit 1; }
+
 test-measure:
 	tclsh tests/test_measure.tcl
 
@@ -31,7 +41,7 @@ test-logic:
 	bash tests/run_logic.sh
 
 # every configuration in signoff/, whole; the last line of each run is its verdict
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

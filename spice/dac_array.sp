@@ -36,7 +36,8 @@ XCpm2_0 TOPP BP6 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpm2_1 TOPP BP6 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpm1_0 TOPP BP5 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* bridge, 3 units, bottom plate on topp so its plate parasitic stays off node x
+* bridge, 3 units, top plate on topp
+* the bottom plate's substrate parasitic lands on xp and is absorbed by the dummy trim
 XCpbridge_0 TOPP XP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpbridge_1 TOPP XP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpbridge_2 TOPP XP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -74,7 +75,7 @@ XCpl2_0 XP BP1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpl2_1 XP BP1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpl1_0 XP BP0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* lsb dummy: 14 units less the estimated node-x parasitic
+* lsb dummy: 14 units less the node-x parasitic
 XCpdummy_0 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpdummy_1 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpdummy_2 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -88,8 +89,8 @@ XCpdummy_9 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpdummy_10 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpdummy_11 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCpdummy_12 XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* trim of 0.64 unit against about 12 fF on node x (join-switch junction 2 fF, route 10 fF)
-XCpdummy_trim XP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=2.5
+* trim of 0.33 unit: sized on the extracted array with the join-switch junction on node x
+XCpdummy_trim XP VSS sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2
 
 * msb array, N side: 12 8 4 3 2 1 units
 XCnm12_0 TOPN BN10 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -123,7 +124,7 @@ XCnm2_0 TOPN BN6 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCnm2_1 TOPN BN6 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCnm1_0 TOPN BN5 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* bridge, 3 units, bottom plate on topn so its plate parasitic stays off node x
+* bridge, 3 units, top plate on topn
 XCnbridge_0 TOPN XN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCnbridge_1 TOPN XN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCnbridge_2 TOPN XN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -161,7 +162,7 @@ XCnl2_0 XN BN1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCnl2_1 XN BN1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCnl1_0 XN BN0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* lsb dummy: 14 units less the estimated node-x parasitic
+* lsb dummy: 14 units less the node-x parasitic
 XCndummy_0 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCndummy_1 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCndummy_2 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -175,38 +176,7 @@ XCndummy_9 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCndummy_10 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCndummy_11 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCndummy_12 XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* trim of 0.64 unit, as on the p side
-XCndummy_trim XN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=2.5
-
-* estimated wire loads until the array is drawn
-* top: about 1 mm of shielded met2 trunk and the comparator and switch taps
-CWTP TOPP VSS 25f
-CWTN TOPN VSS 25f
-* node x: short route inside the lsb block, shielded from top, so no top-to-x stray is added to the bridge
-CWXP XP VSS 10f
-CWXN XN VSS 10f
-* bottom plates: met3 plate to substrate and the switch route, about 1 fF a unit
-CBP10 BP10 VSS 12f
-CBP9 BP9 VSS 8f
-CBP8 BP8 VSS 4f
-CBP7 BP7 VSS 3f
-CBP6 BP6 VSS 2f
-CBP5 BP5 VSS 1f
-CBP4 BP4 VSS 16f
-CBP3 BP3 VSS 8f
-CBP2 BP2 VSS 4f
-CBP1 BP1 VSS 2f
-CBP0 BP0 VSS 1f
-CBN10 BN10 VSS 12f
-CBN9 BN9 VSS 8f
-CBN8 BN8 VSS 4f
-CBN7 BN7 VSS 3f
-CBN6 BN6 VSS 2f
-CBN5 BN5 VSS 1f
-CBN4 BN4 VSS 16f
-CBN3 BN3 VSS 8f
-CBN2 BN2 VSS 4f
-CBN1 BN1 VSS 2f
-CBN0 BN0 VSS 1f
+* trim of 0.33 unit, as on the p side
+XCndummy_trim XN VSS sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2
 
 .ends dac_array
