@@ -1,11 +1,12 @@
 # caret-bridge build and test targets
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl check test test-measure test-logic signoff pending codes crossings clean
+.PHONY: all setup rtl layout check test test-measure test-logic signoff pending codes crossings clean
 
 all: rtl
 
@@ -24,6 +25,15 @@ $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_cosim.sv rtl/sar_logic.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/sar_cosim.sv rtl/sar_logic.sv
 
+layout: $(BUILD)/layout/dac_array.gds
+
+# magic goes on past a script error, so a missing gds is the failure
+$(BUILD)/layout/dac_array.gds: layout/dac_array.tcl
+	rm -f $@
+	mkdir -p $(BUILD)/layout
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl </dev/null >$(BUILD)/layout/dac_array.log 2>&1 || { cat $(BUILD)/layout/dac_array.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/dac_array.log; echo "layout: $@ was not written" >&2; exit 1; }
+
 test-measure:
 	tclsh tests/test_measure.tcl
 
@@ -31,7 +41,7 @@ test-logic:
 	bash tests/run_logic.sh
 
 # every configuration in signoff/, whole; the last line of each run is its verdict
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -47,7 +57,7 @@ check: setup
 	$(MAKE) --no-print-directory test
 
 # the converter at typical, with the codes it gave for the six dc inputs
-codes: setup rtl
+codes: setup rtl layout
 	$(SIGNOFF) sim signoff/adc.toml dc --corner tt
 	@cat $(BUILD)/signoff/adc.sim.dc/spec/dc/tt/post.log
 
@@ -55,7 +65,7 @@ codes: setup rtl
 # a point whose run fails still gets its entry, and the target fails after writing the table
 CROSSING_POINTS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := sampler comparator_noise buffer_loop startup buffer_ripple dac_weights dc
-crossings: setup rtl
+crossings: setup rtl layout
 	@for point in $(CROSSING_POINTS); do \
 	  $(SIGNOFF) sim crossings/adc.toml $(CROSSING_BENCHES) --corner $$point --samples 0 -j 4 \
 	    --out $(BUILD)/crossings/$$point > $(BUILD)/crossings-$$point.log 2>&1 || true; \
