@@ -15,7 +15,12 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58
 XMNM IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
-XMPS NS VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+* The weak pull-up is four L=5 units in series rather than one L=20 device, whose model bin has
+* a negative Pclm at ss and -40 C. The stack passes the same current within 2 %.
+XMPS1 ns1 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.4 to 0.8 uA over corners
+XMPS2 ns2 VSS ns1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS3 ns3 VSS ns2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS4 NS VSS ns3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNS1 NS NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once NB is up
 XMNS2 IBIAS NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls IBIAS down while NB is low
 

@@ -5,14 +5,14 @@ XCP clkb CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 XCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, edges well inside a half cycle
 
 * tail: bias units, then the clocked switch
-XT1 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT2 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT3 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT4 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT5 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT6 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT7 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT8 tsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT1 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT2 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT3 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT4 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT5 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT6 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT7 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT8 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
 XTS tail clkb tsrc VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so the switch drops little headroom at ss_cold
 
 * input pair
@@ -48,5 +48,14 @@ XSP3 sn yn VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XSP4 OUTN OUTP sn VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sized up to match the nmos pull-down
 XSN3 OUTN yn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one buf_2 input of load
 XSN4 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, one buf_2 input of load
+
+* local bias line
+* The tail units swap gate charge with their gate line at every CLKC edge. The RC keeps that
+* charge off IBIAS, which also biases the reference OTA, and holds the tail current steady.
+* The group is placed last so that the mismatch samples keep their draws for the devices above.
+XRB IBIAS pbias VSS sky130_fd_pr__res_high_po_0p35 l=95 $ about 100 kOhm, 240 ns with the caps, slow against the 32 MHz clock
+XCB1 VDDA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mos cap to VDDA, 0.8 pF, inverted at every corner
+XCB2 VDDA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCB3 VDDA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends
