@@ -10,20 +10,10 @@ vripple VDDA vdda_mid pulse(0 0.05 {ton} 1n 1n {ripple_period/2 - 1n} {ripple_pe
 VREF0 REF0 0 0.8
 RIN REF0 VREF_IN 1k
 
-* bias, with the comparator's 12 units as load
+* bias, with the comparator held in reset as its load
 XBIAS VDDA 0 IBIAS bias_gen
-XCMP1 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP2 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP3 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP4 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP5 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP6 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP7 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP8 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP9 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP10 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP11 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP12 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VCMPSUP VDDA VDDA_CMP 0
+XCMP VDDA_CMP 0 IBIAS 0 CMP CMP CMPOUTP CMPOUTN comparator
 VCMP CMP 0 0.9
 
 XBUF VDDA 0 IBIAS VREF_IN VREF refbuf
@@ -35,13 +25,13 @@ CDAC VREF 0 2.5p
 
 .control
 set num_threads=1
-save v(vref) i(vdda) i(vcmp)
+save v(vref) i(vdda) i(vcmpsup)
 tran 0.2n 3u
 
 * quiet value and idle power
 meas tran vref_start find v(vref) at=0
 meas tran vref_quiet avg v(vref) from=0.6u to=1u
-let buffer_current = -i(vdda) - i(vcmp)
+let buffer_current = -i(vdda) - i(vcmpsup)
 meas tran buffer_idle_a avg buffer_current from=0.6u to=1u
 
 * deviation under ripple

@@ -6,20 +6,10 @@ VDDA VDDA 0 pwl(0 0 1u {vdd})
 VREF0 REF0 0 0.8
 RIN REF0 VREF_IN 1k
 
-* bias, with the comparator's 12 units as load
+* bias, with the comparator held in reset as its load
 XBIAS VDDA 0 IBIAS bias_gen
-XCMP1 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP2 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP3 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP4 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP5 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP6 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP7 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP8 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP9 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP10 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP11 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCMP12 CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VCMPSUP VDDA VDDA_CMP 0
+XCMP VDDA_CMP 0 IBIAS 0 CMP CMP CMPOUTP CMPOUTN comparator
 VCMP CMP 0 0.9
 
 XBUF VDDA 0 IBIAS VREF_IN VREF refbuf
