@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. The figures in it come from block runs with `signoff sim` on the schematic at the corners named, made while each block was designed, and from the first whole-converter runs of the dc deck at tt.
+Each entry gives what failed, its cause and the fix. The figures in it come from block runs with `signoff sim` at the corners named, made while each block was designed or drawn, from whole-converter runs of the dc deck at tt, and from `signoff run signoff/dac.toml` for the drawn array.
 
 ## Converter and measurements
 
@@ -16,6 +16,36 @@ With a placeholder comparator every code read 0, yet the dc measurement reported
 
 The reader of the bench conditions was named read inside its namespace, so its own call to Tcl's read recursed into it and returned a wrong error. It is now conditions::load.
 
+### Start-up device in an invalid model bin
+
+The start-up pull-up of bias_gen (pfet_01v8, W = 0.42, L = 20) falls in a model bin whose Pclm is negative at ss and -40 C. ngspice's model check stops on it, and the sign-off runs with that check off, so nothing was reported. Four W = 0.42, L = 5 devices in series now pass 0.40, 0.55 and 0.72 uA into a grounded drain at ss_cold, tt and ff_hot, within 2 % of the old device, and the startup deck runs clean with the model check on at the three corners.
+
+## DAC array layout
+
+### Units placed on one spot
+
+Magic refused every unit after the first with "Can't place a cell on an exact copy of itself" when each was placed from a degenerate box. Each unit is now placed from a zero-size box at the lower-left corner of the generator's outline, mirrored on the N side.
+
+### Slivers on the spare units
+
+The met4 that shorts a spare unit's plates covered the wrong span and left slivers 0.06 um from the contact strips (32 Magic errors, met4.2 and met4.5b). It is now painted from the unit's top edge to the next unit's.
+
+### Floating substrate in the extraction
+
+The first extraction tied every net's substrate capacitance to a floating node, which put node X and the bottom plates in series with each other. A p-tap stacked up to the ring on each side ties the substrate to VSS.
+
+### Trim too large on node X
+
+The schematic's trim (W = 4, L = 2.5) was sized against an estimated 12 fF on node X. On the extracted array it gave +0.57 % of LSB-array ratio error at tt. The generator's least length is 2 um, so the trim is now W = 2.5, L = 2, which gave +0.02 % after the met5 exits added about 1.6 fF on X.
+
+### Magic found no technology file in CI
+
+With an empty HOME and no PDK_ROOT the kit's Magic start-up file looked for its technology file in the wrong place. The Makefile passes PDK_ROOT and creates the build folder before the log is redirected.
+
+### Via4 enclosure at the trunk exits
+
+The met5 of the TOP and X exits did not enclose via4 enough (met5.3, four errors). It now extends 0.35 um below the via.
+
 ## Logic
 
 ### Weight table rejected by Icarus
@@ -29,6 +59,10 @@ With `output wire [34:0] out_vec` the ngspice transient never progressed past th
 ### Testbench faults found during bring-up
 
 The decision patterns were first declared `[12:1]` and indexed by decision number, which reversed every pattern (720 read as 83). They are now declared `[1:12]` with decision 1 leftmost. A zero-argument function that tested the outputs for X reported unknown values while the same outputs printed as known, so the test now applies `$isunknown` to a wire. The CLKC pulse counter was not cleared by a mid-conversion reset and counted 19 pulses in the following conversion. It is now cleared on every cycle 0.
+
+### A measurement test hung the suite
+
+A new common-mode test stored its result in `first`, the global strobe time that the ripple tests read, and the ripple record builder then looped until the process was killed. The tests now keep their results in names of their own.
 
 ## Reference buffer
 
@@ -61,6 +95,18 @@ An input pair of W=8 L=0.5 with its body tied to the tail, and 4 x 4 um load cap
 ### Transient stalled at a clock edge
 
 The noise deck's transient with a 10 ps step stopped with "timestep too small" at the second clock edge. A 20 ps step runs through at every corner.
+
+### Clock edges kicked the shared bias line
+
+The comparator's tail units and the reference OTA were mirrored from one IBIAS line. At every CLKC edge the tail switch pulled the units' drains down about 0.33 V, IBIAS dipped about 78 mV, the OTA's output moved 11 mV and VREF moved up to 1.1 mV at tt within a few nanoseconds of the edge. The tail units now take their gate from a local line fed through about 100 kOhm of res_high_po and held by 2.4 pF of PMOS capacitance to VDDA. The dip on IBIAS fell to 3.3 mV at tt. The block bench vref_kick, which has no DAC switching, read only 0.38 mV before the change, so the dc deck's VREF error over the integration windows is the figure that shows the cure.
+
+### Mismatch draws moved with the device order
+
+With the filter devices placed first in the comparator, the offset sigma of 30 samples read 5.08 mV against 4.34 mV before. Devices added ahead of the others shift every sample's draws, so the samples were not the same parts. With the new devices placed last, 28 of the 30 offsets equal the earlier ones and sigma is 4.38 mV. Both draws are valid, so the 5 mV stretch row sits near its edge.
+
+### Decisions slower without the kick
+
+After the bias line was filtered, the decision time at 0.50 V common mode rose from 2.10 to 2.62 ns at tt and from 2.98 to 3.53 ns at ss_cold. The kick had briefly raised the tail current. The first decision at 0.9 V common mode and ss_cold now takes 5.31 ns, which has 127 LSB of redundancy behind it.
 
 ### Measure results read as figures
 
