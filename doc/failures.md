@@ -46,6 +46,10 @@ With an empty HOME and no PDK_ROOT the kit's Magic start-up file looked for its 
 
 The met5 of the TOP and X exits did not enclose via4 enough (met5.3, four errors). It now extends 0.35 um below the via.
 
+### A measurement test hung the suite
+
+A new common-mode test stored its result in `first`, the global strobe time that the ripple tests read, and the ripple record builder then looped until the process was killed. The tests now keep their results in names of their own.
+
 ## Logic
 
 ### Weight table rejected by Icarus
@@ -59,10 +63,6 @@ With `output wire [34:0] out_vec` the ngspice transient never progressed past th
 ### Testbench faults found during bring-up
 
 The decision patterns were first declared `[12:1]` and indexed by decision number, which reversed every pattern (720 read as 83). They are now declared `[1:12]` with decision 1 leftmost. A zero-argument function that tested the outputs for X reported unknown values while the same outputs printed as known, so the test now applies `$isunknown` to a wire. The CLKC pulse counter was not cleared by a mid-conversion reset and counted 19 pulses in the following conversion. It is now cleared on every cycle 0.
-
-### A measurement test hung the suite
-
-A new common-mode test stored its result in `first`, the global strobe time that the ripple tests read, and the ripple record builder then looped until the process was killed. The tests now keep their results in names of their own.
 
 ## Reference buffer
 
