@@ -16,36 +16,6 @@ With a placeholder comparator every code read 0, yet the dc measurement reported
 
 The reader of the bench conditions was named read inside its namespace, so its own call to Tcl's read recursed into it and returned a wrong error. It is now conditions::load.
 
-### Start-up device in an invalid model bin
-
-The start-up pull-up of bias_gen (pfet_01v8, W = 0.42, L = 20) falls in a model bin whose Pclm is negative at ss and -40 C. ngspice's model check stops on it, and the sign-off runs with that check off, so nothing was reported. Four W = 0.42, L = 5 devices in series now pass 0.40, 0.55 and 0.72 uA into a grounded drain at ss_cold, tt and ff_hot, within 2 % of the old device, and the startup deck runs clean with the model check on at the three corners.
-
-## DAC array layout
-
-### Units placed on one spot
-
-Magic refused every unit after the first with "Can't place a cell on an exact copy of itself" when each was placed from a degenerate box. Each unit is now placed from a zero-size box at the lower-left corner of the generator's outline, mirrored on the N side.
-
-### Slivers on the spare units
-
-The met4 that shorts a spare unit's plates covered the wrong span and left slivers 0.06 um from the contact strips (32 Magic errors, met4.2 and met4.5b). It is now painted from the unit's top edge to the next unit's.
-
-### Floating substrate in the extraction
-
-The first extraction tied every net's substrate capacitance to a floating node, which put node X and the bottom plates in series with each other. A p-tap stacked up to the ring on each side ties the substrate to VSS.
-
-### Trim too large on node X
-
-The schematic's trim (W = 4, L = 2.5) was sized against an estimated 12 fF on node X. On the extracted array it gave +0.57 % of LSB-array ratio error at tt. The generator's least length is 2 um, so the trim is now W = 2.5, L = 2, which gave +0.02 % after the met5 exits added about 1.6 fF on X.
-
-### Magic found no technology file in CI
-
-With an empty HOME and no PDK_ROOT the kit's Magic start-up file looked for its technology file in the wrong place. The Makefile passes PDK_ROOT and creates the build folder before the log is redirected.
-
-### Via4 enclosure at the trunk exits
-
-The met5 of the TOP and X exits did not enclose via4 enough (met5.3, four errors). It now extends 0.35 um below the via.
-
 ### A measurement test hung the suite
 
 A new common-mode test stored its result in `first`, the global strobe time that the ripple tests read, and the ripple record builder then looped until the process was killed. The tests now keep their results in names of their own.
@@ -77,6 +47,10 @@ The first resistor (38 kOhm) set 3.4 uA a unit at tt instead of 5 uA. The beta m
 ### Loop gain shelf near 0 dB
 
 With a 10 kOhm zero resistor the zero sat below the unity-gain frequency and the loop gain stayed flat near -0.7 dB from 30 to 100 MHz at ff_hot, although the phase margin read 108 degrees. The resistor was cut to 7 kOhm, which leaves a phase margin near 90 degrees and a gain margin of at least 16 dB at every corner.
+
+### Start-up device in an invalid model bin
+
+The start-up pull-up of bias_gen (pfet_01v8, W = 0.42, L = 20) falls in a model bin whose Pclm is negative at ss and -40 C. ngspice's model check stops on it, and the sign-off runs with that check off, so nothing was reported. Four W = 0.42, L = 5 devices in series now pass 0.40, 0.55 and 0.72 uA into a grounded drain at ss_cold, tt and ff_hot, within 2 % of the old device, and the startup deck runs clean with the model check on at the three corners.
 
 ## Comparator
 
@@ -111,3 +85,29 @@ After the bias line was filtered, the decision time at 0.50 V common mode rose f
 ### Measure results read as figures
 
 Every `meas` in the control section prints `name = value`, which the sign-off tool takes as a figure. Each measure is redirected to /dev/null, and only the figures themselves are echoed.
+
+## DAC array layout
+
+### Units placed on one spot
+
+Magic refused every unit after the first with "Can't place a cell on an exact copy of itself" when each was placed from a degenerate box. Each unit is now placed from a zero-size box at the lower-left corner of the generator's outline, mirrored on the N side.
+
+### Slivers on the spare units
+
+The met4 that shorts a spare unit's plates covered the wrong span and left slivers 0.06 um from the contact strips (32 Magic errors, met4.2 and met4.5b). It is now painted from the unit's top edge to the next unit's.
+
+### Floating substrate in the extraction
+
+The first extraction tied every net's substrate capacitance to a floating node, which put node X and the bottom plates in series with each other. A p-tap stacked up to the ring on each side ties the substrate to VSS.
+
+### Trim too large on node X
+
+The schematic's trim (W = 4, L = 2.5) was sized against an estimated 12 fF on node X. On the extracted array it gave +0.57 % of LSB-array ratio error at tt. The generator's least length is 2 um, so the trim is now W = 2.5, L = 2, which gave +0.02 % after the met5 exits added about 1.6 fF on X.
+
+### Magic found no technology file in CI
+
+With an empty HOME and no PDK_ROOT the kit's Magic start-up file looked for its technology file in the wrong place. The Makefile passes PDK_ROOT and creates the build folder before the log is redirected.
+
+### Via4 enclosure at the trunk exits
+
+The met5 of the TOP and X exits did not enclose via4 enough (met5.3, four errors). It now extends 0.35 um below the via.
