@@ -64,10 +64,10 @@ codes: setup rtl layout
 # each block's shortest bench and the dc deck at the crossings of the ranges, outside ci;
 # a point whose run fails still gets its entry, and the target fails after writing the table
 CROSSING_POINTS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES := sampler comparator_noise buffer_loop startup buffer_ripple dac_weights dc
+CROSSING_BENCHES := sampler comparator_noise buffer_loop startup buffer_ripple vref_kick dac_weights dc
 crossings: setup rtl layout
 	@for point in $(CROSSING_POINTS); do \
-	  $(SIGNOFF) sim crossings/adc.toml $(CROSSING_BENCHES) --corner $$point --samples 0 -j 4 \
+	  $(SIGNOFF) sim crossings/adc.toml $(CROSSING_BENCHES) --corner $$point --samples 0 -j 3 \
 	    --out $(BUILD)/crossings/$$point > $(BUILD)/crossings-$$point.log 2>&1 || true; \
 	done
 	tclsh scripts/crossings.tcl doc/crossings.md $$(git rev-parse --short HEAD) \
