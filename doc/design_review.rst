@@ -3,6 +3,8 @@ Design review
 
 The plan of caret-bridge was reviewed before design work by reviewers who had no part in it. Each finding below was shown on a concrete case, and the plan carries every fix. The figures of the failing cases are the reviewers' hand calculations. The figures of the fixes come from design runs of the blocks on the schematic: the main follower's current and gm2 from operating points of the reference buffer over the three corners, the dummy size from the estimate of node X in the array's netlist. The last column names the test or run of this repository that covers the finding, or the pending row under which that part is still to come.
 
+Findings 11 to 15 come from a later review of the first cut of the circuits, which read every netlist and bench and reran the dc deck at tt with the top plates, node X, VREF and the comparator clock saved. Their failing figures are from that run.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 26 22
@@ -35,18 +37,18 @@ The plan of caret-bridge was reviewed before design work by reviewers who had no
    * - 5
      - Parasitic capacitance on node X scales every LSB-array weight by k = 48/(48 + C_pX/Cu), which the fixed correction weights do not follow. C_pX = 2 Cu costs about 1 dB of SNDR, and neither redundancy row sees it.
      - medium
-     - The LSB dummy is 14 units less the estimated C_pX (13.64 units for about 12 fF). Node X is short and shielded from TOP.
-     - dac_weights prints lsb_ratio_error_pct (project row bridge_ratio, within 1 %) on the schematic. On extracted weights it waits for the drawn array (pending ``dac_layout``).
+     - The LSB dummy is 14 units less the parasitic on X, trimmed against the extracted array (13 units and a 2.5 x 2 um trim). Node X is short and shielded from TOP.
+     - dac_weights prints lsb_ratio_error_pct on the extracted array at every corner (project row bridge_ratio, within 1 %).
    * - 6
      - With 3 x 3 um units the SNDR from quantization and capacitor mismatch fell to 54.1 dB at the 10th percentile of 100 draws, which the locked SNDR row on extracted weights cannot see.
      - medium
      - 4 x 4 um units, each its own device so that each draws its own mismatch.
-     - ``spice/dac_array.sp``. The 100-draw SNDR of the model waits for the model (pending ``model``).
+     - ``spice/dac_array.sp`` and the extracted array. The dc deck with 5 mismatch samples at tt (project rows mismatch_function and mismatch_linearity). The 100-draw SNDR of the model waits for the model (pending ``model``).
    * - 7
      - The L16 step draws about 140 fC from VREF just before decision 8, which has no redundancy, and the decoupling capacitor, follower current and power line had not been sized together.
      - medium
      - C_dec of 14.5 pF with a main follower of 300 uA (gm2 4.7 to 5.7 mS), so a 140 fC draw recovers within 0.5 mV in 13 ns.
-     - dc prints vref_error_mv at the comparator clock edges (project row vref_recovery, 0.5 mV). buffer_ripple prints the buffer's power (project row buffer_power).
+     - dc prints vref_error_mv over the comparator's integration windows (project row vref_recovery, 0.5 mV). buffer_ripple prints the buffer's power (project row buffer_power).
    * - 8
      - The top-plate parasitic puts the full scale near +-0.72 V, so an input at +90 % of +-VREF drives the code to the rail.
      - medium
@@ -56,9 +58,34 @@ The plan of caret-bridge was reviewed before design work by reviewers who had no
      - A bare switched tail lets the comparator overdrive swing from near 0 V at ss_cold to 1.1 V at ff_hot and 0.53 V common mode, where the noise rises to about 1.1 mV.
      - medium
      - The first-stage current is set by a tail of IBIAS units from bias_gen. The noise is held at both common modes at every corner.
-     - comparator_noise at 0.55 V and 0.9 V common mode, every corner (project row comparator_noise). The model's noise against common mode waits for the model (pending ``model``).
+     - comparator_noise at 0.50 V and 0.9 V common mode, every corner (project row comparator_noise). The model's noise against common mode waits for the model (pending ``model``).
    * - 10
      - After reset release the edge that starts cycle 1 loaded CODE and raised VALID although nothing had been converted, so a false code (zero, or left over from an interrupted conversion) was strobed as valid. A bench that dropped the early strobe would hide it.
      - high
      - A flag cleared by reset and set in cycle 4 gates the CODE load and VALID. The first VALID follows the 18th rising edge after release.
      - ``tests/sar_logic_tb.sv`` checks the first strobe at edge 18 and no strobe after a mid-conversion reset. ``dc_fit.tcl`` counts any strobe off its slot as a bad conversion (test dc-false-strobe).
+   * - 11
+     - The top-plate common mode at the last decisions of a conversion is 0.512 to 0.52 V, below the 0.55 V at which comparator_noise measured noise and decision time, so the bench missed the worst point that the converter reaches.
+     - medium
+     - comparator_noise measures at 0.50 V and 0.9 V. dc prints the lowest top-plate common mode at the last comparison (final_cm_v).
+     - comparator_noise at every corner (project rows comparator_noise and comparator_decision). dc.final_cm_v at every corner (project row final_common_mode, at least 0.50 V).
+   * - 12
+     - The comparator's tail units and the reference OTA shared one IBIAS line. Each CLKC edge pulled IBIAS down about 76 mV, and VREF moved 0.6 to 1.1 mV at tt within 3 to 7 ns of the edge, while the comparator integrated. The VREF error was read at the edge itself and missed this.
+     - high
+     - The tail units take their gate from a local line filtered by about 100 kOhm and 2.4 pF to VDDA inside the comparator. The VREF error is measured from each CLKC edge to the decision.
+     - dc.vref_error_mv at every corner (project row vref_recovery, 0.5 mV). The block bench vref_kick (project row vref_kick).
+   * - 13
+     - Every project row was a stretch row, so a regression in gate drive, bridge ratio, comparator noise or reference ripple passed CI.
+     - medium
+     - Every project row is binding except dc_analysis_time, which is a time.
+     - ``signoff/adc.toml``.
+   * - 14
+     - The start-up pull-up of bias_gen (W = 0.42, L = 20) lies in a model bin whose Pclm is negative at ss and -40 C. ngspice's model check rejects it, and the sign-off runs with the check off.
+     - medium
+     - Four W = 0.42, L = 5 devices in series, whose bins check clean.
+     - startup at every corner (row startup). The model check was run on the startup deck at the three corners by hand with the check on, outside CI.
+   * - 15
+     - buffer_ripple wrote its ripple as a hand-listed PWL, so it could differ from the ripple deck's.
+     - low
+     - The same pulse source as the ripple deck.
+     - buffer_ripple at every corner (project row reference_ripple).
