@@ -4,16 +4,19 @@
 XCP clkb CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, edges well inside a half cycle
 XCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, edges well inside a half cycle
 
-* tail: bias units, then the clocked switch
-XT1 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT2 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT3 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT4 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT5 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT6 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT7 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XT8 tsrc pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
-XTS tail clkb tsrc VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so the switch drops little headroom at ss_cold
+* tail: bias units, always on
+* The tail is never switched. A switched tail jumps by some hundreds of millivolts at every CLKC
+* edge and kicks the top plates through the input pair's gate-source capacitance, and the array
+* passes that charge on to VREF just as the comparator decides. Evaluation starts when the
+* reset switches let go of the first-stage loads.
+XT1 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT2 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT3 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT4 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT5 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT6 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT7 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
+XT8 tail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, eight give a 40 uA tail
 
 * input pair
 XIP fp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt for 0.9 V at ss_cold, well at VDDA lifts the tail at 0.55 V hot, 8 um2 for offset, about 20 fF of gate

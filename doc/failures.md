@@ -82,6 +82,10 @@ With the filter devices placed first in the comparator, the offset sigma of 30 s
 
 After the bias line was filtered, the decision time at 0.50 V common mode rose from 2.10 to 2.62 ns at tt and from 2.98 to 3.53 ns at ss_cold. The kick had briefly raised the tail current. The first decision at 0.9 V common mode and ss_cold now takes 5.31 ns, which has 127 LSB of redundancy behind it.
 
+### VREF kicked by the tail switch at ff_hot
+
+With the bias line filtered, the VREF error over the integration windows was 0.36 mV at tt and 0.18 mV at ss_cold but 0.81 mV at ff_hot, worst at the first comparison of each conversion. The record showed VREF rising 0.35 mV within 0.3 ns of the CLKC edge, together with a 3 mV rise of the top-plate common mode. The switched tail jumped at every edge and kicked the top plates through the input pair's gate-source capacitance, and the array passed the charge on to VREF, which the NMOS followers sink only slowly. At ff_hot the comparator decides within 0.6 ns, so the kick fell inside the window. The tail is now never switched and evaluation starts when the reset switches release the first-stage loads. The error at ff_hot fell to 0.18 mV, at about 30 uW more comparator power.
+
 ### Measure results read as figures
 
 Every `meas` in the control section prints `name = value`, which the sign-off tool takes as a figure. Each measure is redirected to /dev/null, and only the figures themselves are echoed.
