@@ -12,7 +12,7 @@ all: rtl
 
 # debian packages that the scripts use; the eda tools and the kit come with the machine image
 setup:
-	@for tool in signoff ngspice iverilog vvp; do \
+	@for tool in signoff ngspice iverilog vvp magic klayout netgen; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
