@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout check test test-measure test-logic signoff pending codes crossings clean
+.PHONY: all setup rtl layout layout-png check test test-measure test-logic signoff pending codes crossings clean
 
 all: rtl
 
@@ -33,6 +33,11 @@ $(BUILD)/layout/dac_array.gds: layout/dac_array.tcl
 	mkdir -p $(BUILD)/layout
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl </dev/null >$(BUILD)/layout/dac_array.log 2>&1 || { cat $(BUILD)/layout/dac_array.log; exit 1; }
 	@test -s $@ || { cat $(BUILD)/layout/dac_array.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+# the committed picture of the array, rendered from the built gds
+PYTHON_EXE ?= /opt/eda/bin/python
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/dac_array.gds doc/dac_array.png
 
 test-measure:
 	tclsh tests/test_measure.tcl
