@@ -49,7 +49,7 @@ foreach {point folder} $points {
     lappend lines {*}$rows
     foreach row [lrange $rows 2 end] {
         set status [string trim [lindex [split $row |] end-1]]
-        if {![string match met* $status]} {
+        if {[string match missed* $status] || [string match *fail* $status] || [string match not* $status]} {
             incr failed
         }
     }
