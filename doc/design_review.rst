@@ -47,7 +47,7 @@ Findings 11 to 15 come from a later review of the first cut of the circuits, whi
    * - 7
      - The L16 step draws about 140 fC from VREF just before decision 8, which has no redundancy, and the decoupling capacitor, follower current and power line had not been sized together.
      - medium
-     - C_dec of 14.5 pF with a main follower of 300 uA (gm2 4.7 to 5.7 mS), so a 140 fC draw recovers within 0.5 mV in 13 ns.
+     - C_dec and the main follower sized together. The first cut had 14.5 pF and 300 uA. At the crossing ff, 125 C, 1.71 V with resistors and capacitors high, VREF was still 0.76 mV off at the decision after the M12 step, so the follower now has eleven copies (330 uA) and C_dec is 12.7 pF, because the decay C_dec/gm2 dominates at 15.6 ns.
      - dc prints vref_error_mv over the comparator's integration windows (project row vref_recovery, 0.5 mV). buffer_ripple prints the buffer's power (project row buffer_power).
    * - 8
      - The top-plate parasitic puts the full scale near +-0.72 V, so an input at +90 % of +-VREF drives the code to the rail.

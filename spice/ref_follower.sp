@@ -14,8 +14,8 @@ XDN1 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=107 perim=42
 XRF GATE G2 VSS sky130_fd_pr__res_high_po_0p35 l=95 $ about 100 kOhm
 XCF G2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ 1.8 pF, several times the gate of M2
 
-* main follower, ten copies of the replica
-XM2_1 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 300 uA, gm 4.7 to 5.7 mS over corners
+* main follower, eleven copies of the replica
+XM2_1 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 330 uA, the eleventh copy for recovery at ff, 125 C, 1.71 V with res and cap high
 XM2_2 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2_3 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2_4 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -25,8 +25,9 @@ XM2_7 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4
 XM2_8 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2_9 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2_10 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2_11 VDDA G2 VREF VREF sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* r2 = r1/10
+* r2 = r1/11
 XR2_1 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
 XR2_2 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
 XR2_3 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
@@ -37,12 +38,15 @@ XR2_7 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
 XR2_8 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
 XR2_9 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
 XR2_10 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
+XR2_11 VREF VSS VSS sky130_fd_pr__res_high_po_0p69 l=55.5
 
-* main well junctions, one 11 x 26 um p-well in 13 x 28 um deep n-well
-XDW2 VREF VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=337 $ 286 um2 bottom as 263 um of perimeter
-XDN2 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=364 perim=82
+* main well junctions, one 11 x 28.6 um p-well in 13 x 30.6 um deep n-well
+XDW2 VREF VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=368 $ 315 um2 bottom as 289 um of perimeter
+XDN2 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=398 perim=87
 
-* decoupling, 14.5 pF
+* decoupling, 12.7 pF
+* A step's droop Q/C_dec decays with C_dec/gm2, and at 15.6 ns to the next decision the decay
+* dominates, so a smaller capacitor leaves less error. The ripple row sets the lower bound.
 XCD1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCD2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCD3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
@@ -50,6 +54,5 @@ XCD4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCD5 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCD6 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCD7 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-XCD8 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 .ends ref_follower

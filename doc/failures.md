@@ -48,6 +48,10 @@ The first resistor (38 kOhm) set 3.4 uA a unit at tt instead of 5 uA. The beta m
 
 With a 10 kOhm zero resistor the zero sat below the unity-gain frequency and the loop gain stayed flat near -0.7 dB from 30 to 100 MHz at ff_hot, although the phase margin read 108 degrees. The resistor was cut to 7 kOhm, which leaves a phase margin near 90 degrees and a gain margin of at least 16 dB at every corner.
 
+### VREF slow after the M12 step at a crossing
+
+At ff, 125 C, 1.71 V with resistors and capacitors high (make crossings), the VREF error over the integration windows was 0.76 mV, at the comparison after the M12 step. The step's droop of about 23 mV decayed with a time constant near 4.6 ns against 3.5 ns at ff_hot, because R2 is high there and the main follower runs at less current, and 15.6 ns later VREF was still off. An eleventh follower copy alone (330 uA) gave 0.59 mV. With the decoupling also cut from 14.5 to 12.7 pF the error is 0.43 mV, because at 15.6 ns the decay, not the droop, sets the error. The buffer's power at tt rose from 0.674 to 0.728 mW, and the reference ripple stays below 2.4 mV.
+
 ### Start-up device in an invalid model bin
 
 The start-up pull-up of bias_gen (pfet_01v8, W = 0.42, L = 20) falls in a model bin whose Pclm is negative at ss and -40 C. ngspice's model check stops on it, and the sign-off runs with that check off, so nothing was reported. Four W = 0.42, L = 5 devices in series now pass 0.40, 0.55 and 0.72 uA into a grounded drain at ss_cold, tt and ff_hot, within 2 % of the old device, and the startup deck runs clean with the model check on at the three corners.
