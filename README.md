@@ -29,58 +29,77 @@ A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. 
 | VDDA, VDDD | supply | analog and logic supplies, 1.71 to 1.89 V |
 | VSS | ground | common ground |
 
-The nominal differential full scale is +-750 mV (dac_weights at tt), against +-VREF, because the top-plate parasitics add to the array's 32.8 units. Benches place their inputs at fractions of this full scale, kept once in `benches/full_scale.inc`.
+The nominal differential full scale is +-759 mV (dac_weights at tt on the extracted array), against +-VREF, because the top-plate parasitics add to the array's 32.8 units. Benches place their inputs at fractions of this full scale, kept once in `benches/full_scale.inc`.
+
+## DAC array layout
+
+The differential array is drawn by `layout/dac_array.tcl` in Magic from the kit's cap_mim_m3_1 generator, 4 x 4 um units, and built into `build/layout/dac_array.gds` by `make layout` (never committed). Each half has four MSB columns outside and five LSB and dummy columns inside, nine units high, and the N half mirrors the P half. The MSB groups are point-symmetric about one centre, the bridge sits at the top of the inner MSB column next to the LSB array, and a ring of shorted dummy units surrounds the array. Bottom plates leave on met1 tracks beside the columns and never under TOP or X.
+
+![DAC array](doc/dac_array.png)
+
+The picture is rendered from the built GDS by `make layout-png`. `signoff run signoff/dac.toml` checks the array alone: DRC clean in Magic and in the kit's KLayout deck, LVS matched (156 devices, 27 ports), capacitance extracted, 13,522 um2 and 818 fF of wiring. Its bench array_weights drives the extracted array's bottom plates from bench sources and gives a least MSB-array redundancy of 30.98, 31.07 and 30.86 LSB at tt, ss_cold and ff_hot.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/adc.toml` on 2026-12-23, simulated on the schematic (no layout is drawn yet). The run on commit 7bc0a62 made them, and the CI run of commit 90cbdde in a fresh clone gave the same figures, the ngspice analysis times aside. Rows named in the left column are the specification's; the others are the project's own rows, which print the plan's budgets and gate nothing.
+The figures below come from `signoff run signoff/adc.toml` on commit 117ab40 (2026-12-24). The dc, ripple and dac_weights benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt, function (dc.bad_conversions) | 0 | 0 | 0 | 0 |
-| linearity_tt, linearity (dc.inl_lsb) | 3 at tt, 4 | 0.45 LSB | 0.62 LSB | 0.43 LSB |
-| gain_error (dc.gain_error_pct) | reported | -6.0 % | -5.7 % | -6.5 % |
-| power (dc.power_mw) | 1.2 mW at tt | 0.70 mW | 0.59 mW | 0.84 mW |
-| supply_ripple (ripple.code_shift_lsb) | 3 LSB | 1 LSB | 2 LSB | 1 LSB |
-| comparator_offset (sigma of 30 samples) | 8 mV (stretch 5) | 4.34 mV | | |
-| buffer_phase_margin | 55 deg | 90.0 deg | 90.9 deg | 88.0 deg |
-| startup (settle_us) | 5 us | 1.92 us | 2.30 us | 1.53 us |
-| msb_redundancy (msb_margin_lsb) | 0 LSB min | 31.0 LSB | 31.1 LSB | 30.9 LSB |
-| lsb_binary (lsb_excess_lsb) | 0.5 LSB | 0.0002 LSB | 0.0024 LSB | -0.0019 LSB |
-| sndr, model_agreement, logic and flow rows | | not built | | |
-| vref_recovery (dc.vref_error_mv) | 0.5 mV | 0.40 mV | 0.34 mV | 0.52 mV, unmet |
-| bridge_ratio (lsb_ratio_error_pct) | 1 % | -0.02 % | -0.09 % | 0.08 % |
-| gate_drive (sampler) | 1.4 V | 1.62 V | 1.57 V | 1.62 V |
-| tracking_error (sampler) | 0.25 LSB | 0.0002 LSB | 0.0005 LSB | 0.026 LSB |
-| comparator_noise (.noise estimate, worse common mode) | 450 uV | 173 uV | 112 uV | 263 uV |
-| comparator_decision (0.1 LSB, 0.55 V) | 5 ns | 2.10 ns | 2.98 ns | 1.63 ns |
-| reference_ripple (buffer_ripple) | 3 mV | 2.17 mV | 2.30 mV | 2.19 mV |
-| buffer_power (buffer_ripple) | 0.75 mW at tt | 0.67 mW | 0.57 mW | 0.81 mW |
-| dc_analysis_time (ngspice's analysis time of the dc deck) | 600 s | 229 s | 213 s | 220 s |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt, function (dc.bad_conversions) | extracted array | 0 | 0 | 0 | 0 |
+| linearity_tt, linearity (dc.inl_lsb) | extracted array | 3 at tt, 4 | 0.37 LSB | 0.43 LSB | 0.74 LSB |
+| gain_error (dc.gain_error_pct) | extracted array | reported | -5.0 % | -4.8 % | -5.7 % |
+| power (dc.power_mw) | extracted array | 1.2 mW at tt | 0.80 mW | 0.67 mW | 0.98 mW |
+| supply_ripple (ripple.code_shift_lsb) | extracted array | 3 LSB | 1 LSB | 1 LSB | 1 LSB |
+| comparator_offset (sigma of 30 samples) | schematic | 8 mV (stretch 5) | 4.53 mV | | |
+| buffer_phase_margin | schematic | 55 deg | 90.0 deg | 90.9 deg | 88.0 deg |
+| startup (settle_us) | schematic | 5 us | 2.05 us | 2.42 us | 1.29 us |
+| msb_redundancy (msb_margin_lsb) | extracted array | 0 LSB min | 31.0 LSB | 31.1 LSB | 30.9 LSB |
+| lsb_binary (lsb_excess_lsb) | extracted array | 0.5 LSB | 0.008 LSB | 0.010 LSB | 0.006 LSB |
+| sndr, model_agreement, logic and flow rows | | | not built | | |
+| vref_recovery (dc.vref_error_mv, integration windows) | extracted array | 0.5 mV | 0.15 mV | 0.12 mV | 0.25 mV |
+| final_common_mode (dc.final_cm_v) | extracted array | 0.50 V min | 0.512 V | 0.513 V | 0.511 V |
+| mismatch_function, mismatch_linearity (5 samples at tt) | extracted array | 0, 4 LSB | 0, 0.84 LSB worst | | |
+| vref_kick (block bench) | schematic | 0.5 mV | 0.026 mV | 0.010 mV | 0.043 mV |
+| bridge_ratio (lsb_ratio_error_pct) | extracted array | 1 % | 0.02 % | -0.13 % | 0.22 % |
+| gate_drive (sampler) | schematic | 1.4 V | 1.62 V | 1.57 V | 1.62 V |
+| tracking_error (sampler) | schematic | 0.25 LSB | 0.0002 LSB | 0.0005 LSB | 0.026 LSB |
+| comparator_noise (.noise estimate, worse common mode) | schematic | 450 uV | 138 uV | 96 uV | 204 uV |
+| comparator_decision (0.1 LSB, 0.50 V) | schematic | 5 ns | 3.05 ns | 3.80 ns | 2.48 ns |
+| reference_ripple (buffer_ripple) | schematic | 3 mV | 2.23 mV | 2.35 mV | 2.25 mV |
+| buffer_power (buffer_ripple) | schematic | 0.75 mW at tt | 0.73 mW | 0.62 mW | 0.87 mW |
 
-The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 52, 236, 420, 604, 787 and 971 at tt, 54, 237, 420, 604, 787 and 969 at ss_cold, and 50, 234, 419, 604, 789 and 973 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error at the comparator clock edges misses the plan's 0.5 mV budget at ff_hot by 17 uV. It is a project row, and the converter's own rows are met there.
+The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 51, 235, 419, 604, 788 and 972 at tt, 53, 236, 420, 604, 788 and 971 at ss_cold, and 48, 233, 418, 605, 790 and 975 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error is taken over every integration window of the comparator, from the CLKC edge to the decision, against VREF's static value before reset release.
 
-The unmet VREF budget stands in `signoff/pending` too. What is not built yet (the real-number model and its sine fit, the agreement bench, the logic bench around the model, the OpenROAD flow, the drawn DAC array and the four planted faults) stands in `signoff/pending`, which CI prints. The block benches have not yet been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors).
+In the five mismatch samples of the dc deck at tt, where every MIM unit of the extracted array and every transistor draws its own mismatch, no conversion was bad and the INL stayed within 0.84 LSB. The gain error spread from -5.76 to -5.19 % and the mid-scale offset (the fitted line at zero input) from -5.5 to +2.2 LSB, against -5.04 % and 0 LSB without mismatch.
+
+Each block's shortest bench and the dc deck were also run, outside CI, at three crossings of the specification's ranges (ff, 125 C, 1.71 V, and ss, -40 C, 1.71 V and ff, 125 C, 1.71 V with the passives against the transistors). `doc/crossings.md` holds the tables. Every row is met there except the buffer's power, a budget that binds at tt alone, which reads 0.78 and 0.84 mW at two of the points.
+
+What is not built yet (the real-number model and its sine fit, the agreement bench, the logic bench around the model, the OpenROAD flow, and the two planted faults that need the model and the logic) stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: the leaf blocks bootstrap, dac_array, dac_switches, comparator, ref_ota, ref_follower, bias_gen, and the parents refbuf, adc_core and adc_top |
+| layout/ | the Magic Tcl script of the DAC array |
 | rtl/ | sar_logic in SystemVerilog and its d_cosim wrapper sar_cosim |
 | benches/ | plain ngspice decks, one a bench |
-| scripts/ | Tcl measurements of the dc, ripple and dac_weights benches |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | Tcl tests of the measurements, the logic's self-checking testbench, and their cases |
-| doc/ | design review and design failures |
+| scripts/ | Tcl measurements of the benches, the crossings table writer and the layout picture |
+| signoff/ | the locked limits, the converter's configuration (adc.toml), the array's (dac.toml) and the pending list |
+| crossings/ | the configuration of the crossing points, used only by `make crossings` |
+| tests/ | Tcl tests of the measurements, the logic's self-checking testbench, their cases, and the planted faults |
+| doc/ | design review, design failures, crossings and the layout picture |
 
 ## Running
 
-The sign-off tool `signoff` must be installed; the project judges nothing itself, and only SIGNOFF PASS, the last line of `signoff run`, is signed off. The machine image must also provide ngspice with its Icarus shim for d_cosim, Icarus Verilog, and sky130A under `$PDK_ROOT`. Both commands below install the Debian packages they use (tcl, procps) and build the logic from source.
+The sign-off tool `signoff` must be installed. The project judges nothing itself, and only SIGNOFF PASS, the last line of `signoff run`, is signed off. The machine image must also provide ngspice with its Icarus shim for d_cosim, Icarus Verilog, Magic, Netgen, KLayout, and sky130A under `$PDK_ROOT`. The commands below install the Debian packages they use (tcl, procps) and build the logic and the array from source.
 
 | Command | What it does |
 |---|---|
 | `make codes` | runs the whole converter on transistors at tt and prints the six codes and the dc figures |
+| `make layout` | builds the DAC array's GDS from its Magic script |
+| `make layout-png` | renders `doc/dac_array.png` from the built GDS |
+| `make crossings` | runs the shortest benches and dc at the crossing points and writes `doc/crossings.md`, outside CI |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `bash .ci/run` (a clean build and `make check`) took 4 min 39 s of wall time on 8 cores in a fresh clone of commit 90cbdde with an empty HOME, on 2026-12-23, and ended in SIGNOFF OPEN with every open item on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+CI_TIME_SENTENCE While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
