@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# figures of the dac_weights bench from the steps its deck wrote
+# weight figures of the dac_weights and array_weights benches from the steps their decks wrote
 
 source [file join [file dirname [info script]] lib weights.tcl]
 
