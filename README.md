@@ -41,7 +41,7 @@ The picture is rendered from the built GDS by `make layout-png`. `signoff run si
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` on commit 117ab40 (2026-12-24). The dc, ripple and dac_weights benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
+The figures below come from `signoff run signoff/adc.toml` on commit 117ab40 (2026-12-24), and the CI run named under Running gave the same. The dc, ripple and dac_weights benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -102,4 +102,4 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 | `make crossings` | runs the shortest benches and dc at the crossing points and writes `doc/crossings.md`, outside CI |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-CI_TIME_SENTENCE While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 8 min 16 s of wall time on 8 cores in a fresh clone of commit d67ae65 with an empty HOME, on 2026-12-24. It gave the figures of the table above, the ngspice analysis time of the dc deck at tt aside (241.6 s there), and ended in SIGNOFF OPEN for adc.toml, with every open item on the pending list, and SIGNOFF PASS for dac.toml. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
