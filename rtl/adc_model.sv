@@ -1,0 +1,166 @@
+`timescale 1ns / 1ps
+
+module adc_model (
+  input  real        VINP,
+  input  real        VINN,
+  input  logic       CLK,
+  input  logic       RST_N,
+  output logic [9:0] CODE,
+  output logic       VALID
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real VREF = 0.8;
+  localparam real PI = 3.14159265358979;
+
+  // block figures at the corner, read from the file named by +parameters=
+  real    step_p [0:10];
+  real    step_n [0:10];
+  real    noise_low_v;
+  real    noise_high_v;
+  real    offset_v;
+  real    decision_ns;
+  real    track_fraction;
+  real    vref_error_v;
+  real    sampling_cap_f;
+  real    temperature_k;
+  integer seed;
+
+  logic        sample;
+  logic        clkc;
+  logic        cmp_p;
+  logic        cmp_n;
+  logic [10:0] dnp;
+  logic [10:0] dnn;
+  logic [10:0] dnp_before;
+  logic [10:0] dnn_before;
+
+  real top_diff;
+  real top_cm;
+  real sampled_diff;
+
+  sar_logic core (
+    .CLK    (CLK),
+    .RST_N  (RST_N),
+    .CMP_P  (cmp_p),
+    .CMP_N  (cmp_n),
+    .SAMPLE (sample),
+    .CLKC   (clkc),
+    .DNP    (dnp),
+    .DNN    (dnn),
+    .CODE   (CODE),
+    .VALID  (VALID)
+  );
+
+  function automatic real uniform();
+    return ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real gaussian(input real sigma);
+    return sigma * $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
+  endfunction
+
+  // input-referred comparator noise, linear in the top-plate common mode between 0.50 and 0.90 V
+  function automatic real comparator_sigma(input real common_mode);
+    real weight;
+    weight = (common_mode - 0.5) / 0.4;
+    if (weight < 0.0) weight = 0.0;
+    if (weight > 1.0) weight = 1.0;
+    return noise_low_v + weight * (noise_high_v - noise_low_v);
+  endfunction
+
+  // parameter file
+  initial begin : read_parameters
+    string  path;
+    string  name;
+    real    value;
+    integer handle;
+    integer count;
+    integer found;
+    integer index;
+    string  prefix;
+    string  suffix;
+
+    found = 0;
+    seed = 1;
+    offset_v = 0.0;
+    if (!$value$plusargs("parameters=%s", path))
+      $fatal(1, "adc_model: no +parameters= file");
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "adc_model: cannot open %s", path);
+    while (!$feof(handle)) begin
+      count = $fscanf(handle, "%s %f\n", name, value);
+      if (count != 2)
+        $fatal(1, "adc_model: unreadable line in %s", path);
+      found = found + 1;
+      prefix = name.substr(0, 6);
+      suffix = name.substr(7, name.len() - 1);
+      index = suffix.atoi();
+      if (name == "noise_low_v") noise_low_v = value;
+      else if (name == "noise_high_v") noise_high_v = value;
+      else if (name == "offset_v") offset_v = value;
+      else if (name == "decision_ns") decision_ns = value;
+      else if (name == "track_fraction") track_fraction = value;
+      else if (name == "vref_error_v") vref_error_v = value;
+      else if (name == "sampling_cap_f") sampling_cap_f = value;
+      else if (name == "temperature_k") temperature_k = value;
+      else if (name == "seed") seed = $rtoi(value);
+      else if (prefix == "step_p_" && index >= 0 && index <= 10) step_p[index] = value;
+      else if (prefix == "step_n_" && index >= 0 && index <= 10) step_n[index] = value;
+      else $fatal(1, "adc_model: unknown parameter %s", name);
+    end
+    $fclose(handle);
+    if (found != 31)
+      $fatal(1, "adc_model: %0d parameters in %s, expected 31", found, path);
+  end
+
+  // sampler: the top plates track the input and hold it when SAMPLE falls; tracking starts from
+  // the held value of the conversion before, which leaves track_fraction of the difference
+  initial sampled_diff = 0.0;
+  always @(negedge sample) begin
+    real input_diff;
+    input_diff = VINP - VINN;
+    sampled_diff = input_diff + (sampled_diff - input_diff) * track_fraction;
+    top_diff = sampled_diff + gaussian($sqrt(2.0 * BOLTZMANN * temperature_k / sampling_cap_f));
+    top_cm = 0.5 * (VINP + VINN);
+  end
+
+  // comparator: decides on the rising CLKC edge, its latch output follows after the decision time
+  always @(posedge clkc) begin
+    logic decision;
+    decision = top_diff + offset_v + gaussian(comparator_sigma(top_cm)) > 0.0;
+    cmp_p <= #(decision_ns) decision;
+    cmp_n <= #(decision_ns) !decision;
+  end
+
+  always @(negedge RST_N) begin
+    cmp_p <= 1'b0;
+    cmp_n <= 1'b0;
+  end
+
+  // dac: a p group falling to ground lowers TOPP - TOPN, an n group raises it; every step
+  // lowers the common mode by half its size and carries the reference error at its decision
+  initial begin
+    dnp_before = '0;
+    dnn_before = '0;
+  end
+  always @(dnp or dnn) begin
+    real reference;
+    for (int group = 0; group <= 10; group++) begin
+      if (dnp[group] && !dnp_before[group]) begin
+        reference = 1.0 + vref_error_v * (2.0 * uniform() - 1.0) / VREF;
+        top_diff = top_diff - step_p[10 - group] * reference;
+        top_cm = top_cm - 0.5 * step_p[10 - group] * reference;
+      end
+      if (dnn[group] && !dnn_before[group]) begin
+        reference = 1.0 + vref_error_v * (2.0 * uniform() - 1.0) / VREF;
+        top_diff = top_diff + step_n[10 - group] * reference;
+        top_cm = top_cm - 0.5 * step_n[10 - group] * reference;
+      end
+    end
+    dnp_before = dnp;
+    dnn_before = dnn;
+  end
+
+endmodule
