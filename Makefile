@@ -41,6 +41,7 @@ layout-png: layout
 
 test-measure:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_sine_fit.tcl
 
 test-logic:
 	bash tests/run_logic.sh
