@@ -32,8 +32,7 @@ proc blockruns::run {name} {
     set handle [open [file join $root benches $name.sp] r]
     set lines [split [read $handle] \n]
     close $handle
-    set body [join [lrange $lines 1 end] \n]
-    set body [string map [list {$ROOT} $root {$PDK_ROOT} [environment PDK_ROOT]] $body]
+    set body [inline [join [lrange $lines 1 end] \n]]
     set deck [file join $folder run.sp]
     set handle [open $deck w]
     puts $handle [lindex $lines 0]
@@ -64,6 +63,23 @@ proc blockruns::run {name} {
         }
     }
     return [dict create folder $folder figures $figures]
+}
+
+# project files named by $ROOT are inlined, as signoff does for a deck, because ngspice does
+# not expand the name inside a file that it includes
+proc blockruns::inline {text} {
+    variable root
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> path]} {
+            set handle [open [file join $root $path] r]
+            lappend result [inline [read $handle]]
+            close $handle
+            continue
+        }
+        lappend result [string map [list {$ROOT} $root {$PDK_ROOT} [environment PDK_ROOT]] $line]
+    }
+    return [join $result \n]
 }
 
 proc blockruns::figure {run name} {
