@@ -45,7 +45,7 @@ ibias ibias 0 5u
 
 .control
 set num_threads=1
-save v(topp) v(xp) v(inp_src) v(xbootp.g) v(vinp)
+save v(topp) v(topn) v(xp) v(inp_src) v(inn_src) v(xbootp.g) v(vinp)
 tran 0.1n $&tend
 let drive = v(xbootp.g) - v(vinp)
 meas tran gate_drive_v min drive from=$&tdrive to=$&tsample
@@ -55,6 +55,14 @@ meas tran top_error find error_p at=$&tsample
 meas tran x_error find error_x at=$&tsample
 let track_error_lsb = max(top_error, x_error) / lsb
 print track_error_lsb
+
+* held differential against the source, after the switch has opened
+let held = v(topp) - v(topn)
+let source = v(inp_src) - v(inn_src)
+meas tran held_end find held at=$&tend > /dev/null
+meas tran source_end find source at=$&tend > /dev/null
+let hold_gain = held_end / source_end
+print hold_gain
 .endc
 
 .end
