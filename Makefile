@@ -12,12 +12,13 @@ all: rtl
 
 # debian packages that the scripts use; the eda tools and the kit come with the machine image
 setup:
-	@for tool in signoff ngspice iverilog vvp magic klayout netgen; do \
+	@for tool in signoff ngspice iverilog vvp magic klayout netgen openroad yosys; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "setup: no OpenROAD flow scripts under FLOW_HOME" >&2; exit 1; }
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl procps >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl procps time make >/dev/null
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
 
