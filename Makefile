@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout layout-png check test test-measure test-logic signoff pending codes crossings clean
+.PHONY: all setup rtl layout layout-png plots model-tt model-mismatch model-density check test test-measure test-logic signoff pending codes crossings clean
 
 all: rtl
 
@@ -18,7 +18,7 @@ setup:
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
 	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "setup: no OpenROAD flow scripts under FLOW_HOME" >&2; exit 1; }
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl procps time make >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl procps gnuplot-nox time make >/dev/null
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
 
@@ -79,6 +79,20 @@ crossings: setup rtl layout
 	done
 	tclsh scripts/crossings.tcl doc/crossings.md $$(git rev-parse --short HEAD) \
 	  $(foreach point,$(CROSSING_POINTS),$(point) $(BUILD)/crossings/$(point))
+
+# model records too long for ci, on block runs at tt made first; results in doc/
+model-tt: setup rtl layout
+	$(SIGNOFF) sim signoff/adc.toml model --corner tt --out $(BUILD)/model-tt
+model-mismatch: model-tt
+	tclsh scripts/model_sweeps.tcl mismatch $(BUILD)/model-tt/spec/model/tt/model.par \
+	  $(BUILD)/model-mismatch doc/model_mismatch.md $$(git rev-parse --short HEAD)
+model-density: model-tt
+	tclsh scripts/model_sweeps.tcl density $(BUILD)/model-tt/spec/model/tt/model.par \
+	  $(BUILD)/model-density doc/model_density.md $$(git rev-parse --short HEAD)
+
+# the datasheet's plots from the last whole signoff run of adc.toml
+plots:
+	tclsh scripts/plots.tcl $(BUILD)/signoff/adc doc
 
 clean:
 	rm -rf $(BUILD)

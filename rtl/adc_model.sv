@@ -21,6 +21,7 @@ module adc_model (
   real    offset_v;
   real    decision_ns;
   real    track_fraction;
+  real    hold_gain;
   real    vref_error_v;
   real    sampling_cap_f;
   real    temperature_k;
@@ -84,6 +85,7 @@ module adc_model (
     found = 0;
     seed = 1;
     offset_v = 0.0;
+    hold_gain = 1.0;
     if (!$value$plusargs("parameters=%s", path))
       $fatal(1, "adc_model: no +parameters= file");
     handle = $fopen(path, "r");
@@ -93,7 +95,9 @@ module adc_model (
       count = $fscanf(handle, "%s %f\n", name, value);
       if (count != 2)
         $fatal(1, "adc_model: unreadable line in %s", path);
-      found = found + 1;
+      // hold_gain may be left out, at 1
+      if (name != "hold_gain")
+        found = found + 1;
       prefix = name.substr(0, 6);
       suffix = name.substr(7, name.len() - 1);
       index = suffix.atoi();
@@ -102,6 +106,7 @@ module adc_model (
       else if (name == "offset_v") offset_v = value;
       else if (name == "decision_ns") decision_ns = value;
       else if (name == "track_fraction") track_fraction = value;
+      else if (name == "hold_gain") hold_gain = value;
       else if (name == "vref_error_v") vref_error_v = value;
       else if (name == "sampling_cap_f") sampling_cap_f = value;
       else if (name == "temperature_k") temperature_k = value;
@@ -116,13 +121,14 @@ module adc_model (
   end
 
   // sampler: the top plates track the input and hold it when SAMPLE falls; tracking starts from
-  // the held value of the conversion before, which leaves track_fraction of the difference
+  // the held value of the conversion before, which leaves track_fraction of the difference, and
+  // the switch's charge as it opens scales the held difference by hold_gain
   initial sampled_diff = 0.0;
   always @(negedge sample) begin
     real input_diff;
     input_diff = VINP - VINN;
     sampled_diff = input_diff + (sampled_diff - input_diff) * track_fraction;
-    top_diff = sampled_diff + gaussian($sqrt(2.0 * BOLTZMANN * temperature_k / sampling_cap_f));
+    top_diff = hold_gain * sampled_diff + gaussian($sqrt(2.0 * BOLTZMANN * temperature_k / sampling_cap_f));
     top_cm = 0.5 * (VINP + VINN);
   end
 

@@ -39,6 +39,7 @@ proc model::parameters {path} {
     dict set values offset_v 0.0
     dict set values decision_ns [blockruns::figure $noise decision_ns]
     dict set values track_fraction $track_fraction
+    dict set values hold_gain [blockruns::figure $sampler hold_gain]
     dict set values vref_error_v [expr {1e-3 * [blockruns::figure $kick vref_kick_mv]}]
     dict set values sampling_cap_f $sampling_cap
     dict set values temperature_k [expr {[blockruns::environment SIGNOFF_TEMP] + 273.15}]
