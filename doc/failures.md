@@ -119,3 +119,21 @@ With an empty HOME and no PDK_ROOT the kit's Magic start-up file looked for its 
 ### Via4 enclosure at the trunk exits
 
 The met5 of the TOP and X exits did not enclose via4 enough (met5.3, four errors). It now extends 0.35 um below the via.
+
+## Model and its benches
+
+### Icarus rejected the parameter reader
+
+The model's parameter reader first used a `case` on a string and a chained method call (`name.substr(7, ...).atoi()`). Icarus Verilog 13 compiled the chain as a syntax error and ran the string `case` with operand-width errors at every line, so every parameter stayed at zero and every code read 0. The reader now compares strings with `==` in an if chain and keeps each method result in a variable of its own.
+
+### Block decks wrote into the project folder
+
+The first model bench ran its block decks from the project root, so dac_weights wrote steps.txt there and the bench found no steps in its run folder. Each block deck now runs with its own run folder as the working folder.
+
+### Model gain above the converter's
+
+The first agreement runs gave 2, 2 and 3 LSB at tt, ss_cold and ff_hot, with the transistor codes about 0.5 % closer to mid-scale than the model's at +-0.55 to 0.63 V. The sampler bench now prints the held differential against the source after the switch opens (hold gain 0.9983 at tt), and the model scales the held input by it. ff_hot then read 2 LSB. About 0.3 % of gain difference is still unexplained by the block runs, so the agreement row is met with no margin.
+
+### No planted circuit slip moved the model's SNDR below 55 dB
+
+The model's SNDR at ff_hot has 3.7 dB of margin, and the comparator's noise must grow about 3.5 times to use it. These slips were simulated with comparator_noise or the model bench: first-stage load capacitors drawn 1 x 1 um (noise 358 uV at ff_hot, 1.75 times), input pair at W = 2 um (367 uV, 1.8 times), the tail's bias resistor returned to ground (291 uV), and the M12 ground switch at unit size (SNDR unchanged at 58.67 dB). Input pairs of W = 0.42 um gave 525 uV at ff_hot but no decision at ss_cold, and load capacitors of 15 x 15 um gave no decision at tt and ss_cold, where the bench stops on a failed measure, which is not a catch. The planted fault of the model stays pending.

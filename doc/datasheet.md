@@ -1,0 +1,114 @@
+# caret-bridge datasheet
+
+caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for SKY130 (sky130A). It converts rail voltages and sensed currents in the telemetry path of a power-management chip whose switching drivers share its supply. The input is sampled on the top plates of a bridge capacitor DAC through bootstrapped NMOS switches, and the bottom plates are switched set-and-down from VREF to ground. The DAC uses the equivalent split capacitor, so every MSB-array decision, the last one included, keeps redundancy, and a supply or reference kick during its settling does not become a wrong code. An on-chip buffer derives VREF from a 0.8 V reference input.
+
+## Block diagram
+
+```
+ VINP --[bootstrap]--+ TOPP, XP                    VREF_IN --[ref_ota]--+--[replica follower]--+ FB
+                     |                                                  |
+                     +--[dac_array: MSB | bridge | LSB]                 +--[RC]--[main follower]--+ VREF
+                     |        bottom plates <--[dac_switches]<-- DNP, DNN <---+                   |
+ VINN --[bootstrap]--+ TOPN, XN          (VREF or ground)                     |    (to dac_switches)
+                     |                                                        |
+                     +--[comparator]--OUTP/OUTN-->[sar_logic]-----------------+--> CODE[9:0], VALID
+                           ^   ^                          ^
+                      CLKC |   +-- IBIAS [bias_gen]       +-- CLK, RST_N
+```
+
+| Block | Function |
+|---|---|
+| bootstrap | bootstrapped NMOS sampling switch to the top plate, with a second switch that joins the LSB-array node X to TOP while tracking |
+| dac_array | differential array of 4 x 4 um cap_mim_m3_1 units: MSB groups 12, 8, 4, 3, 2, 1, a bridge of 3, LSB groups 16, 8, 4, 2, 1 and a 13-unit dummy with a trim, drawn in Magic |
+| dac_switches | one driver and NMOS switch pair a group, break-before-make, VREF or ground |
+| comparator | PMOS-input double-tail dynamic comparator with an output latch; its tail is always on and biased through a local filtered line |
+| ref_ota, ref_follower | two-stage Miller OTA with a series-resistor zero, driving a replica nfet_01v8_lvt follower in deep n-well; the main follower (eleven copies) drives VREF through an RC filter, with 12.7 pF of decoupling |
+| bias_gen | beta-multiplier current reference with start-up |
+| sar_logic | sequencer, switch control and digital error correction in SystemVerilog |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VINP, VINN | analog in | differential input, 0.9 V common mode |
+| VREF_IN | analog in | 0.8 V reference, buffer input |
+| CLK | in | 32 MHz clock, VDDD levels |
+| RST_N | in | asynchronous reset, active low |
+| CODE[9:0] | out | corrected code, straight binary, 511 or 512 at zero input |
+| VALID | out | high for one clock when CODE is new |
+| VDDA | supply | analog supply, 1.71 to 1.89 V |
+| VDDD | supply | logic and switch-driver supply, 1.71 to 1.89 V |
+| VSS | ground | common ground |
+
+## Timing
+
+A conversion takes 16 cycles of CLK: 4 of tracking and 12 decisions. SAMPLE falls on the rising edge that starts cycle 4, and the comparator evaluates in the low half of each of cycles 4 to 15. The decisions are summed with the weights 384, 256, 128, 96, 64, 32, 32, 16, 8, 4, 2 and 1.
+
+| Parameter | Value |
+|---|---|
+| Clock | 32 MHz (31.25 ns) |
+| Conversion rate | 2 MS/s, one conversion every 16 clocks |
+| Sample instant | rising CLK edge that starts cycle 4 |
+| CODE latency | CODE is loaded on the rising edge that starts cycle 1 of the next conversion, 13 clocks after the sample instant |
+| VALID | high for one clock from that edge, once every 16 clocks |
+| First VALID after reset | follows the 18th rising CLK edge after RST_N is released, and carries the first conversion after release |
+| Reset | RST_N low holds SAMPLE and CLKC low, every plate at VREF, CODE at 0 and VALID low |
+
+The first conversion after reset is complete, but the bootstrap capacitors charge while SAMPLE is low, so the benches leave it out.
+
+## Electrical characteristics
+
+The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 125 C, resistors and capacitors low). Minimum and maximum are the least and greatest of the three corners. The source column says where each figure comes from: "extracted" is the drawn DAC array as extracted by Magic, with every other block from its schematic on transistors; "schematic" is transistors from the schematics alone; "model" is the real-number model on block runs of the same corner. Every figure was made by the `signoff run signoff/adc.toml` named under Sources.
+
+| Parameter | Source | Min | tt | Max | Unit | Specification |
+|---|---|---|---|---|---|---|
+| SNDR, -1 dBFS at 999.3 kHz | model | SNDR_MIN | SNDR_TT | SNDR_MAX | dB | at least 55 at the worst corner, 58 at tt (stretch) |
+| Model against transistor codes, three inputs | model, extracted | | AGREE_TT | AGREE_MAX | LSB | at most 2 |
+| INL of six DC inputs against their fitted line | extracted | 0.37 | 0.37 | 0.74 | LSB | at most 3 at tt, 4 at every corner |
+| Gain error against +-VREF | extracted | -5.7 | -5.0 | -4.8 | % | reported |
+| Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 1 | LSB | at most 3 |
+| Analog supply power, converting | extracted | 0.67 | 0.80 | 0.98 | mW | at most 1.2 at tt |
+| Comparator offset, sigma of 30 samples | schematic | | 4.53 | | mV | at most 8 (5 stretch) |
+| Comparator noise, input-referred, .noise estimate | schematic | 96 | 138 | 204 | uV rms | project budget 450 |
+| Comparator decision, 0.1 LSB at 0.50 V common mode | schematic | 2.48 | 3.05 | 3.80 | ns | project budget 5 |
+| Reference buffer phase margin | schematic | 88.0 | 90.0 | 90.9 | deg | at least 55 |
+| Start-up, VREF within 1.5 mV after a 1 us supply ramp | schematic | 1.29 | 2.05 | 2.42 | us | at most 5 |
+| Least MSB-array redundancy | extracted | 30.85 | 30.98 | 31.09 | LSB | at least 0 |
+| Binary LSB-array excess | extracted | 0.006 | 0.008 | 0.010 | LSB | at most 0.5 |
+| VREF error over the comparator's integration windows | extracted | 0.12 | 0.15 | 0.25 | mV | project budget 0.5 |
+| Reference buffer power | schematic | 0.62 | 0.73 | 0.87 | mW | project budget 0.75 at tt |
+| Differential full scale (dac_weights) | extracted | 750.5 | 755.9 | 759.7 | mV peak | |
+
+The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The model uses that estimate, and the group weights that dac_weights measures on the extracted array, and it says so in its output.
+
+## Model
+
+The model (rtl/adc_model.sv) is a real-number, timed SystemVerilog description of the analog core that drives the real sar_logic. The top plates hold the input with the sampler's tracking memory and hold gain and the kT/C noise of the sampling capacitance. Each group step carries the weight that dac_weights measured on the extracted array and a random VREF error bounded by the vref_kick figure. The comparator adds its offset and a noise drawn from a fixed seed, interpolated in the top-plate common mode between its 0.50 V and 0.9 V figures, and its output follows its decision time. Each parameter comes from a block run of the same corner inside the bench that uses it.
+
+Over 100 draws of capacitor mismatch at tt, the model's SNDR is MISMATCH_SUMMARY (doc/model_mismatch.md). Its code-density linearity at tt is DENSITY_SUMMARY (doc/model_density.md).
+
+![Model output spectrum at tt](spectrum.png)
+
+![Model SNDR by corner](sndr_corners.png)
+
+## DC transfer
+
+![DC codes at tt](dc_codes.png)
+
+The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale gave the codes 51, 235, 419, 604, 788 and 972 at tt on transistors with the extracted array.
+
+## Logic
+
+sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/). CLKC is a generated clock on its port. The routed block has FLOW_SUMMARY.
+
+## Layout
+
+![DAC array](dac_array.png)
+
+The array occupies 204.3 x 66.2 um (13,522 um2) and is DRC clean in Magic and the kit's KLayout deck and LVS clean (`signoff run signoff/dac.toml`).
+
+## Sources
+
+SOURCES_PARAGRAPH
+
+The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout picture by `make layout-png` (scripts/layout_png.py) from the built GDS.
