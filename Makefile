@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout layout-png check test test-measure test-logic signoff pending codes crossings clean
+.PHONY: all setup rtl layout layout-png check test test-measure test-logic logic signoff pending codes crossings clean
 
 all: rtl
 
@@ -45,6 +45,10 @@ test-measure:
 
 test-logic:
 	bash tests/run_logic.sh
+
+# the logic inside the model with ideal parameters and the reset test, as signoff's logic bench runs it
+logic:
+	tclsh scripts/logic_bench.tcl $(BUILD)/logic
 
 # every configuration in signoff/, whole; the last line of each run is its verdict
 signoff: rtl layout
