@@ -29,7 +29,7 @@ proc read_lines {path} {
 }
 
 proc gnuplot {script} {
-    exec gnuplot << $script
+    exec -ignorestderr gnuplot << $script
 }
 
 # radix-2 fft in place on lists of real and imaginary parts
@@ -103,7 +103,7 @@ if {[llength $sndr] != 6} {
     puts stderr "plots: values.csv does not hold sndr at three corners"
     exit 1
 }
-gnuplot "set terminal png size 800,420 font ',10'
+gnuplot "set terminal png size 800,420 font ',10' noenhanced
 set output '[file join $output spectrum.png]'
 set title 'Model output spectrum at tt, -1 dBFS at 999.3 kHz, 8192 conversions, [dict get $sndr tt] dB SNDR'
 set xlabel 'Frequency (MHz)'
@@ -120,7 +120,7 @@ foreach corner {tt ss_cold ff_hot} {
     incr index
 }
 write_file [file join $work sndr.dat] [join $lines \n]
-gnuplot "set terminal png size 600,380 font ',10'
+gnuplot "set terminal png size 600,380 font ',10' noenhanced
 set output '[file join $output sndr_corners.png]'
 set title 'Model SNDR at -1 dBFS near Nyquist, by corner'
 set ylabel 'SNDR (dB)'
@@ -142,13 +142,15 @@ foreach input [conditions::get $conditions input] code [lrange $slots 1 end] {
     lappend lines "$input $code"
 }
 write_file [file join $work dc.dat] [join $lines \n]
-gnuplot "set terminal png size 600,420 font ',10'
+gnuplot "set terminal png size 600,420 font ',10' noenhanced
 set output '[file join $output dc_codes.png]'
 set title 'DC codes at tt on transistors with the extracted array'
 set xlabel 'Differential input (V)'
 set ylabel 'Code'
 set grid
 set key left top
+set fit quiet
+set fit logfile '/dev/null'
 f(x) = slope * x + offset
 fit f(x) '[file join $work dc.dat]' using 1:2 via slope, offset
 plot '[file join $work dc.dat]' using 1:2 with points pointtype 7 pointsize 1.5 title 'codes', \

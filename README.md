@@ -29,7 +29,9 @@ A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. 
 | VDDA, VDDD | supply | analog and logic supplies, 1.71 to 1.89 V |
 | VSS | ground | common ground |
 
-The nominal differential full scale is +-759 mV (dac_weights at tt on the extracted array), against +-VREF, because the top-plate parasitics add to the array's 32.8 units. Benches place their inputs at fractions of this full scale, kept once in `benches/full_scale.inc`.
+The nominal differential full scale is +-756 mV (dac_weights at tt on the extracted array), against +-VREF, because the top-plate parasitics add to the array's 32.8 units. Benches place their inputs at fractions of a nominal full scale kept once in `benches/full_scale.inc` (759.4 mV, taken before the comparator's tail was left always on).
+
+The datasheet is `doc/datasheet.md`.
 
 ## DAC array layout
 
@@ -41,7 +43,7 @@ The picture is rendered from the built GDS by `make layout-png`. `signoff run si
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` on commit 117ab40 (2026-12-24), and the CI run named under Running gave the same. The dc, ripple and dac_weights benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
+The transistor figures below come from `signoff run signoff/adc.toml` on commit 117ab40 (2026-12-24), and the CI run of c3a6068 gave the same. The model, agreement, logic and flow figures come from the run on commit 8d2da4a, whose transistor figures were again the same. The dc, ripple and dac_weights benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -55,7 +57,11 @@ The figures below come from `signoff run signoff/adc.toml` on commit 117ab40 (20
 | startup (settle_us) | schematic | 5 us | 2.05 us | 2.42 us | 1.29 us |
 | msb_redundancy (msb_margin_lsb) | extracted array | 0 LSB min | 31.0 LSB | 31.1 LSB | 30.9 LSB |
 | lsb_binary (lsb_excess_lsb) | extracted array | 0.5 LSB | 0.008 LSB | 0.010 LSB | 0.006 LSB |
-| sndr, model_agreement, logic and flow rows | | | not built | | |
+| sndr (model.sndr_db, -1 dBFS at 999.3 kHz) | model | 55 dB (58 stretch at tt) | 59.37 dB | 60.12 dB | 58.60 dB |
+| model_agreement (agreement.code_diff_lsb) | model and extracted array | 2 LSB | 1 LSB | 1 LSB | 2 LSB |
+| logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | model with ideal parameters | 0 | 0, 0 | | |
+| flow_routing (flow.route_violations) | routed logic | 0 | 0 | | |
+| setup and hold slack, slow and fast Liberty, 5 % derate | routed logic | 0 ns min | setup 5.257 / 6.837 ns, hold 0.544 / 0.279 ns | | |
 | vref_recovery (dc.vref_error_mv, integration windows) | extracted array | 0.5 mV | 0.15 mV | 0.12 mV | 0.25 mV |
 | final_common_mode (dc.final_cm_v) | extracted array | 0.50 V min | 0.512 V | 0.513 V | 0.511 V |
 | mismatch_function, mismatch_linearity (5 samples at tt) | extracted array | 0, 4 LSB | 0, 0.84 LSB worst | | |
@@ -74,7 +80,9 @@ In the five mismatch samples of the dc deck at tt, where every MIM unit of the e
 
 Each block's shortest bench and the dc deck were also run, outside CI, at three crossings of the specification's ranges (ff, 125 C, 1.71 V, and ss, -40 C, 1.71 V and ff, 125 C, 1.71 V with the passives against the transistors). `doc/crossings.md` holds the tables. Every row is met there except the buffer's power, a budget that binds at tt alone, which reads 0.78 and 0.84 mW at two of the points.
 
-What is not built yet (the real-number model and its sine fit, the agreement bench, the logic bench around the model, the OpenROAD flow, and the two planted faults that need the model and the logic) stands in `signoff/pending`, which CI prints.
+The model (rtl/adc_model.sv) takes its parameters from block runs of the same corner inside its bench: the group weights from dac_weights on the extracted array, the comparator noise estimated from .noise, the decision time, the sampler's tracking and hold gain, and the VREF error from vref_kick. Over 100 draws of capacitor mismatch at tt its SNDR is 58.97 dB at the 10th percentile and 58.55 dB in the worst draw (`doc/model_mismatch.md`), and its code-density DNL is -0.12 to +0.35 LSB with an INL within 0.40 LSB (`doc/model_density.md`).
+
+Three planted faults are caught: the OTA's zero resistor left out (buffer_phase_margin), one M12 stub joined to the M8 track in the layout (LVS of dac.toml), and a weight of 95 for 96 in the logic's correction sum (logic_bench). The fourth, a circuit slip that must move the model's SNDR below its limit, is not built: no slip tried so far raised the comparator's noise enough without stopping a block bench, and it stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -82,7 +90,8 @@ What is not built yet (the real-number model and its sine fit, the agreement ben
 |---|---|
 | spice/ | one subcircuit a file: the leaf blocks bootstrap, dac_array, dac_switches, comparator, ref_ota, ref_follower, bias_gen, and the parents refbuf, adc_core and adc_top |
 | layout/ | the Magic Tcl script of the DAC array |
-| rtl/ | sar_logic in SystemVerilog and its d_cosim wrapper sar_cosim |
+| rtl/ | sar_logic in SystemVerilog, its d_cosim wrapper sar_cosim, and the real-number model adc_model |
+| flow/ | the OpenROAD flow configuration, constraints and script of sar_logic |
 | benches/ | plain ngspice decks, one a bench |
 | scripts/ | Tcl measurements of the benches, the crossings table writer and the layout picture |
 | signoff/ | the locked limits, the converter's configuration (adc.toml), the array's (dac.toml) and the pending list |
@@ -92,7 +101,7 @@ What is not built yet (the real-number model and its sine fit, the agreement ben
 
 ## Running
 
-The sign-off tool `signoff` must be installed. The project judges nothing itself, and only SIGNOFF PASS, the last line of `signoff run`, is signed off. The machine image must also provide ngspice with its Icarus shim for d_cosim, Icarus Verilog, Magic, Netgen, KLayout, and sky130A under `$PDK_ROOT`. The commands below install the Debian packages they use (tcl, procps) and build the logic and the array from source.
+The sign-off tool `signoff` must be installed. The project judges nothing itself, and only SIGNOFF PASS, the last line of `signoff run`, is signed off. The machine image must also provide ngspice with its Icarus shim for d_cosim, Icarus Verilog, Magic, Netgen, KLayout, and sky130A under `$PDK_ROOT`. The commands below install the Debian packages they use (tcl, procps, gnuplot-nox, time, make) and build the logic and the array from source. The logic flow also needs OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
@@ -100,6 +109,9 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 | `make layout` | builds the DAC array's GDS from its Magic script |
 | `make layout-png` | renders `doc/dac_array.png` from the built GDS |
 | `make crossings` | runs the shortest benches and dc at the crossing points and writes `doc/crossings.md`, outside CI |
+| `make logic` | runs the logic bench around the model outside signoff |
+| `make model-mismatch`, `make model-density` | run the model's 100 mismatch draws and its code-density test at tt and write their records in doc/ |
+| `make plots` | draws the datasheet's plots from the last whole signoff run |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
 A whole `bash .ci/run` (a clean build and `make check`) took 8 min 16 s of wall time on 8 cores in a fresh clone of commit d67ae65 with an empty HOME, on 2026-12-24. It gave the figures of the table above, the ngspice analysis time of the dc deck at tt aside (241.6 s there), and ended in SIGNOFF OPEN for adc.toml, with every open item on the pending list, and SIGNOFF PASS for dac.toml. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.

@@ -62,8 +62,8 @@ The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors an
 
 | Parameter | Source | Min | tt | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS at 999.3 kHz | model | SNDR_MIN | SNDR_TT | SNDR_MAX | dB | at least 55 at the worst corner, 58 at tt (stretch) |
-| Model against transistor codes, three inputs | model, extracted | | AGREE_TT | AGREE_MAX | LSB | at most 2 |
+| SNDR, -1 dBFS at 999.3 kHz | model | 58.60 | 59.37 | 60.12 | dB | at least 55 at the worst corner, 58 at tt (stretch) |
+| Model against transistor codes, three inputs | model, extracted | 1 | 1 | 2 | LSB | at most 2 |
 | INL of six DC inputs against their fitted line | extracted | 0.37 | 0.37 | 0.74 | LSB | at most 3 at tt, 4 at every corner |
 | Gain error against +-VREF | extracted | -5.7 | -5.0 | -4.8 | % | reported |
 | Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 1 | LSB | at most 3 |
@@ -85,7 +85,7 @@ The comparator noise is an estimate from .noise on the first stage held in evalu
 
 The model (rtl/adc_model.sv) is a real-number, timed SystemVerilog description of the analog core that drives the real sar_logic. The top plates hold the input with the sampler's tracking memory and hold gain and the kT/C noise of the sampling capacitance. Each group step carries the weight that dac_weights measured on the extracted array and a random VREF error bounded by the vref_kick figure. The comparator adds its offset and a noise drawn from a fixed seed, interpolated in the top-plate common mode between its 0.50 V and 0.9 V figures, and its output follows its decision time. Each parameter comes from a block run of the same corner inside the bench that uses it.
 
-Over 100 draws of capacitor mismatch at tt, the model's SNDR is MISMATCH_SUMMARY (doc/model_mismatch.md). Its code-density linearity at tt is DENSITY_SUMMARY (doc/model_density.md).
+Over 100 draws of capacitor mismatch at tt, the model's SNDR is 58.97 dB at the 10th percentile and 58.55 dB in the worst draw (median 59.41 dB) (doc/model_mismatch.md). Its code-density linearity at tt is a DNL from -0.12 to +0.35 LSB and an INL within 0.40 LSB, with no missing code (doc/model_density.md).
 
 ![Model output spectrum at tt](spectrum.png)
 
@@ -99,7 +99,7 @@ The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale
 
 ## Logic
 
-sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/). CLKC is a generated clock on its port. The routed block has FLOW_SUMMARY.
+sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/). CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 5.257 and 0.544 ns at the slow corner (ss_n40C_1v60) and 6.837 and 0.279 ns at the fast corner (ff_n40C_1v95), with a 5 % derate.
 
 ## Layout
 
@@ -109,6 +109,6 @@ The array occupies 204.3 x 66.2 um (13,522 um2) and is DRC clean in Magic and th
 
 ## Sources
 
-SOURCES_PARAGRAPH
+The electrical characteristics, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 8d2da4a (2026-12-24). The transistor rows of that run equal those of the clean-clone CI run of commit c3a6068. The layout figures come from `signoff run signoff/dac.toml` in the same CI run. The mismatch and code-density records were made by `make model-mismatch` and `make model-density` on block runs at tt of commit 737ad0b, which has the same circuits and model.
 
 The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout picture by `make layout-png` (scripts/layout_png.py) from the built GDS.
