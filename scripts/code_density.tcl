@@ -24,11 +24,7 @@ if {[catch {
     exit 1
 }
 puts [format "samples = %d" [llength $codes]]
-puts [format "hits_per_code = %.1f" [dict get $figures hits_per_code]]
-puts [format "dnl_max_lsb = %.3f" [dict get $figures dnl_max_lsb]]
-puts [format "dnl_max_code = %d" [dict get $figures dnl_max_code]]
-puts [format "dnl_min_lsb = %.3f" [dict get $figures dnl_min_lsb]]
-puts [format "dnl_min_code = %d" [dict get $figures dnl_min_code]]
-puts [format "inl_max_lsb = %.3f" [dict get $figures inl_max_lsb]]
-puts [format "inl_max_code = %d" [dict get $figures inl_max_code]]
-puts [format "missing_codes = %d" [dict get $figures missing_codes]]
+foreach {name form} {hits_per_code %.1f dnl_max_lsb %.3f dnl_max_code %d dnl_min_lsb %.3f dnl_min_code %d
+        inl_max_lsb %.3f inl_max_code %d missing_codes %d} {
+    puts [format "%s = $form" $name [dict get $figures $name]]
+}

@@ -23,12 +23,7 @@ if {[catch {
     puts stderr "sine_fit: $message"
     exit 1
 }
-puts [format "samples = %d" [dict get $figures samples]]
-puts [format "cycles = %d" [dict get $figures cycles]]
-puts [format "amplitude_lsb = %.3f" [dict get $figures amplitude_lsb]]
-puts [format "offset_code = %.3f" [dict get $figures offset_code]]
-puts [format "input_dbfs = %.3f" [dict get $figures input_dbfs]]
-puts [format "clipped_samples = %d" [dict get $figures clipped_samples]]
-puts [format "noise_rms_lsb = %.4f" [dict get $figures noise_rms_lsb]]
-puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]
-puts [format "enob_bits = %.3f" [dict get $figures enob_bits]]
+foreach {name form} {samples %d cycles %d amplitude_lsb %.3f offset_code %.3f input_dbfs %.3f
+        clipped_samples %d noise_rms_lsb %.4f sndr_db %.3f enob_bits %.3f} {
+    puts [format "%s = $form" $name [dict get $figures $name]]
+}
