@@ -114,4 +114,4 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 | `make plots` | draws the datasheet's plots from the last whole signoff run |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `bash .ci/run` (a clean build and `make check`) took 8 min 16 s of wall time on 8 cores in a fresh clone of commit d67ae65 with an empty HOME, on 2026-12-24. It gave the figures of the table above, the ngspice analysis time of the dc deck at tt aside (241.6 s there), and ended in SIGNOFF OPEN for adc.toml, with every open item on the pending list, and SIGNOFF PASS for dac.toml. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 12 min 10 s of wall time on 8 cores in a fresh clone of commit 593e7cf with an empty HOME, on 2026-12-24. It gave the figures of the table above, the ngspice analysis time of the dc deck at tt aside (311.7 s there, with every bench running at once), and ended in SIGNOFF PASS for adc.toml and for dac.toml. The one open item, the planted circuit fault of the model, is a key with no check under it, and CI prints it from `signoff/pending`. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.

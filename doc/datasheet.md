@@ -109,6 +109,6 @@ The array occupies 204.3 x 66.2 um (13,522 um2) and is DRC clean in Magic and th
 
 ## Sources
 
-The electrical characteristics, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 8d2da4a (2026-12-24). The transistor rows of that run equal those of the clean-clone CI run of commit c3a6068. The layout figures come from `signoff run signoff/dac.toml` in the same CI run. The mismatch and code-density records were made by `make model-mismatch` and `make model-density` on block runs at tt of commit 737ad0b, which has the same circuits and model.
+The electrical characteristics, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 8d2da4a (2026-12-24). The transistor rows of that run equal those of the clean-clone CI run of commit c3a6068, and the CI run of commit 593e7cf gave every figure of the table again. The layout figures come from `signoff run signoff/dac.toml` in the same CI run. The mismatch and code-density records were made by `make model-mismatch` and `make model-density` on block runs at tt of commit 737ad0b, which has the same circuits and model.
 
 The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout picture by `make layout-png` (scripts/layout_png.py) from the built GDS.

@@ -136,4 +136,4 @@ The first agreement runs gave 2, 2 and 3 LSB at tt, ss_cold and ff_hot, with the
 
 ### No planted circuit slip moved the model's SNDR below 55 dB
 
-The model's SNDR at ff_hot has 3.7 dB of margin, and the comparator's noise must grow about 3.5 times to use it. These slips were simulated with comparator_noise or the model bench: first-stage load capacitors drawn 1 x 1 um (noise 358 uV at ff_hot, 1.75 times), input pair at W = 2 um (367 uV, 1.8 times), the tail's bias resistor returned to ground (291 uV), and the M12 ground switch at unit size (SNDR unchanged at 58.67 dB). Input pairs of W = 0.42 um gave 525 uV at ff_hot but no decision at ss_cold, and load capacitors of 15 x 15 um gave no decision at tt and ss_cold, where the bench stops on a failed measure, which is not a catch. The planted fault of the model stays pending.
+The model's SNDR at ff_hot has 3.7 dB of margin, and the comparator's noise must grow about 3.5 times to use it. These slips were simulated with comparator_noise or the model bench: first-stage load capacitors drawn 1 x 1 um (noise 358 uV at ff_hot, 1.75 times), input pair at W = 2 um (367 uV, 1.8 times), the tail's bias resistor returned to ground (291 uV), and the M12 ground switch at unit size (SNDR unchanged at 58.67 dB). Input pairs of W = 0.42 um gave 525 uV at ff_hot but no decision at ss_cold, and load capacitors of 15 x 15 um gave no decision at tt and ss_cold, where the bench stops on a failed measure, which is not a catch. Four more were tried afterwards: the load capacitors left out (379 uV at ff_hot, 1.9 times), second-stage input devices of nfet_01v8_lvt (224 uV), input pairs of L = 4 um (no decision at ss_cold) and tail units of L = 0.2 um (no decision at any corner). The noise follows the first stage's overdrive over its load capacitance and trip voltage, and no single slip found moves that ratio twelvefold while the comparator still decides at every corner. The planted fault of the model stays pending.
