@@ -16,13 +16,9 @@ if {[catch {
     set image [model::compile $folder]
     set codes [file join $folder codes.txt]
     model::run $image $parameters $codes $samples cycles=$cycles amplitude=$amplitude
-    set fit [exec tclsh [file join $model::root scripts sine_fit.tcl] $codes $cycles $samples]
+    set sndr [model::sndr $codes $cycles $samples]
 } message]} {
     puts stderr "model: $message"
-    exit 1
-}
-if {![regexp -line {^sndr_db = ([-+0-9.eE]+)$} $fit -> sndr]} {
-    puts stderr "model: the sine fit printed no sndr_db"
     exit 1
 }
 puts "model at $env(SIGNOFF_CORNER): DAC weights from dac_weights on the extracted array;\

@@ -11,37 +11,11 @@ if {$mode ni {mismatch density} || $base eq {} || $work eq {} || $output eq {} |
 }
 file mkdir $work
 
-proc read_parameters {path} {
-    set values [dict create]
-    set handle [open $path r]
-    foreach line [split [string trim [read $handle]] \n] {
-        dict set values [lindex $line 0] [lindex $line 1]
-    }
-    close $handle
-    return $values
-}
-
-proc write_parameters {path values} {
-    set handle [open $path w]
-    dict for {name value} $values {
-        puts $handle "$name $value"
-    }
-    close $handle
-}
-
 proc gaussian {} {
     expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}
 }
 
-proc sine_fit {codes cycles samples} {
-    set fit [exec tclsh [file join $model::root scripts sine_fit.tcl] $codes $cycles $samples]
-    if {![regexp -line {^sndr_db = ([-+0-9.eE]+)$} $fit -> sndr]} {
-        error "no sndr_db from the sine fit of $codes"
-    }
-    return $sndr
-}
-
-set values [read_parameters $base]
+set values [model::read_parameters $base]
 set image [model::compile $work]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
@@ -65,12 +39,12 @@ if {$mode eq "mismatch"} {
         }
         dict set drawn seed $draw
         set parameters [file join $work draw$draw.par]
-        write_parameters $parameters $drawn
+        model::write_parameters $parameters $drawn
         set amplitude [expr {pow(10.0, -1.0 / 20.0) * [model::full_scale $drawn]}]
         set codes [file join $work draw$draw.txt]
         if {[catch {
             model::run $image $parameters $codes $samples cycles=$cycles amplitude=$amplitude
-            lappend results [sine_fit $codes $cycles $samples]
+            lappend results [model::sndr $codes $cycles $samples]
         } message]} {
             puts stderr "draw $draw failed: $message"
             lappend results failed

@@ -45,23 +45,39 @@ proc model::parameters {path} {
     dict set values temperature_k [expr {[blockruns::environment SIGNOFF_TEMP] + 273.15}]
     dict set values seed 1
 
+    write_parameters $path $values
+    return $values
+}
+
+proc model::write_parameters {path values} {
     set handle [open $path w]
     dict for {name value} $values {
         puts $handle "$name $value"
     }
     close $handle
+}
+
+proc model::read_parameters {path} {
+    set values [dict create]
+    foreach line [files::lines $path "parameter file"] {
+        dict set values [lindex $line 0] [lindex $line 1]
+    }
     return $values
 }
 
 # differential full scale (peak) of the weights, as the dac_weights measurement gives it
 proc model::full_scale {values} {
-    set sum 0.0
-    dict for {name value} $values {
-        if {[string match step_* $name]} {
-            set sum [expr {$sum + $value}]
-        }
+    weights::full_scale [dict values [dict filter $values key step_*]]
+}
+
+# sndr of a record of codes, from the project's sine fit
+proc model::sndr {codes cycles samples} {
+    variable root
+    set fit [exec tclsh [file join $root scripts sine_fit.tcl] $codes $cycles $samples]
+    if {![regexp -line {^sndr_db = ([-+0-9.eE]+)$} $fit -> sndr]} {
+        error "the sine fit of $codes printed no sndr_db"
     }
-    return [expr {($sum / 2.0) * 512.0 / 511.0}]
+    return $sndr
 }
 
 proc model::compile {folder} {

@@ -55,6 +55,11 @@ proc weights::side_weights {steps} {
 }
 
 # least redundancy over msb-array decisions and greatest excess over binary lsb-array decisions
+# differential full scale (peak, volts) from the steps of both sides
+proc weights::full_scale {steps} {
+    expr {([sum $steps] / 2.0) * 512.0 / 511.0}
+}
+
 proc weights::figures {steps_p steps_n} {
     variable msb_decisions
     set margin Inf
@@ -77,7 +82,7 @@ proc weights::figures {steps_p steps_n} {
             set ratio_error $error
         }
     }
-    set full_scale [expr {1000.0 * ([sum [concat $steps_p $steps_n]] / 2.0) * 512.0 / 511.0}]
+    set full_scale [expr {1000.0 * [full_scale [concat $steps_p $steps_n]]}]
     return [dict create msb_margin_lsb $margin lsb_excess_lsb $excess \
         lsb_ratio_error_pct $ratio_error full_scale_mv $full_scale]
 }
