@@ -37,13 +37,12 @@ module model_tb;
     .VALID (valid)
   );
 
-  // the sample instant of conversion k is the rising edge 16 k + 5 after reset release
+  // conversion k samples the sine at phase 2 pi cycles k / samples, its sample instants being
+  // evenly spaced by 16 clocks
   function automatic real input_at(input integer conversion);
-    real time_ns;
     if (use_levels)
       return levels[conversion];
-    time_ns = first_sample_ns + 16.0 * PERIOD * conversion;
-    return amplitude * $sin(2.0 * PI * cycles * (time_ns - first_sample_ns) / (16.0 * PERIOD * samples));
+    return amplitude * $sin(2.0 * PI * cycles * conversion / samples);
   endfunction
 
   initial begin
