@@ -5,7 +5,10 @@ export PLATFORM    = sky130hd
 
 export VERILOG_FILES = $(abspath $(flow_dir)/../rtl/sar_logic.sv)
 export SDC_FILE      = $(flow_dir)sar_logic.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# The stock Verilog front end reads the kit's Liberty cells, the clock gate among them, and
+# maps the release synchroniser and wake counts, which have both a set and a clear, to the
+# kit's set-and-reset flops. The slang front end takes neither.
 
 # corners
 # No view reaches 1.71 V or 125 C. ss at 1.60 V and -40 C is the slowest view at or below the
@@ -15,6 +18,11 @@ lib_dir := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# clock tree
+# About sixty sinks need no clkbuf_16, whose internal power ahead of the clock gate would stay
+# on in power-down with CLK running.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
 # floorplan and repair
 export CORE_UTILIZATION = 30

@@ -33,28 +33,18 @@ if {[catch {
 }
 
 # comparator clock gate
-# OpenSTA infers no gating check where the gated clock leaves by a port, so the
-# window register is timed against the gate's clock pin here. The window must
-# change after CLK rises at the gate and settle before CLK falls there.
-set window [get_pins -of_objects [get_cells window*] -filter "direction == output"]
-set gate_pins [get_pins -of_objects [get_nets -of_objects $window] -filter "direction == input"]
-if {[llength $window] != 1 || [llength $gate_pins] != 1} {
-  fail "the window register does not drive the CLKC gate alone"
+# The kit's gate carries its own setup and hold checks on GATE, which the
+# worst slacks above include, so a missing gate is a failure here.
+set enable [get_pins -quiet comparator_gate/GATE]
+if {[llength $enable] != 1} { fail "no comparator clock gate" }
+set gate_setup [get_property $enable slack_max]
+set gate_hold [get_property $enable slack_min]
+foreach slack [list $gate_setup $gate_hold] {
+  if {![string is double -strict $slack] || abs($slack) > 1e6} {
+    fail "the comparator clock gate's enable is not timed ($slack)"
+  }
 }
-set enable [lindex $gate_pins 0]
-set clock_pin ""
-foreach pin [get_pins -of_objects [get_cells -of_objects $enable] -filter "direction == input"] {
-  if {$pin ne $enable && [sta::is_clock $pin]} { set clock_pin $pin }
-}
-if {$clock_pin eq ""} { fail "the CLKC gate has no clock input" }
+puts [format "comparator clock gate enable: setup %.3f ns, hold %.3f ns" $gate_setup $gate_hold]
 
-set period [get_property [get_clocks clk] period]
-set enable_early [expr {min([get_property $enable arrival_min_rise], [get_property $enable arrival_min_fall])}]
-set enable_late [expr {max([get_property $enable arrival_max_rise], [get_property $enable arrival_max_fall])}]
-set gate_hold [expr {$enable_early - [get_property $clock_pin arrival_max_rise]}]
-set gate_setup [expr {[get_property $clock_pin arrival_min_fall] - $enable_late}]
-if {$gate_setup < 0 || $gate_setup > $period} { fail "the CLKC gate's clock fall is not in the cycle" }
-puts [format "clkc gate %s: hold %.3f ns, setup %.3f ns" [get_full_name $enable] $gate_hold $gate_setup]
-
-figure setup_slack_${corner}_ns [expr {min($setup, $gate_setup)}]
-figure hold_slack_${corner}_ns [expr {min($hold, $gate_hold)}]
+figure setup_slack_${corner}_ns $setup
+figure hold_slack_${corner}_ns $hold

@@ -50,3 +50,22 @@ for corner in slow fast; do
   }
   echo "$slack"
 done
+
+# power-down power, tt Liberty, from the routed block with both clock gates shut
+lib=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs" \
+  print-LIB_FILES | sed -n 's/^[A-Z_]*: //p' | tr ' ' '\n' | grep 'tt_025C_1v80' || true)
+[[ -f $lib ]] || { echo "flow: no single tt Liberty file ($lib)" >&2; exit 1; }
+FLOW_LIB=$lib FLOW_VDD=1.8 FLOW_RESULTS=$results FLOW_SDC=$root/flow/sar_logic.sdc \
+  FLOW_REPORT=$run/power_down.rpt \
+  openroad -no_init -no_splash -threads 1 -exit "$root/flow/power.tcl" \
+  >"$run/power_down.log" 2>&1 || {
+    cat "$run/power_down.log" >&2
+    echo "flow: the power-down power estimate failed" >&2
+    exit 1
+  }
+power=$(grep -E '^pd_logic_(power_uw|current_ua) = [0-9]+\.[0-9]+$' "$run/power_down.log" || true)
+[[ $(grep -c . <<<"$power") -eq 2 ]] || {
+  echo "flow: no power-down power, see $run/power_down.log" >&2
+  exit 1
+}
+echo "$power"

@@ -5,10 +5,10 @@ set period 31.25
 # clocks
 create_clock -name clk -period $period [get_ports CLK]
 
-# CLKC leaves the block as the comparator's clock (~CLK gated by the window
-# register). It is defined on its port with -combinational so that its latency
-# follows the gate and never the window register, and the comparator's data
-# below counts from that pin.
+# CLKC leaves the block as the comparator's clock (~CLK through the kit's clock
+# gate, enabled by the window register). It is defined on its port with
+# -combinational so that its latency follows the gate and never the window
+# register, and the comparator's data below counts from that pin.
 create_generated_clock -name clkc -source [get_ports CLK] -combinational -invert [get_ports CLKC]
 
 set_timing_derate -early 0.95
@@ -25,6 +25,9 @@ set_load 0.02 [get_ports CLKC]
 # decision is captured on the following rising CLK.
 set_input_delay -clock clkc -max 6.0 [get_ports {CMP_P CMP_N}]
 set_input_delay -clock clkc -min 0.5 [get_ports {CMP_P CMP_N}]
+
+# power-down, asynchronous to CLK and released through the block's own synchroniser
+set_false_path -from [get_ports PD]
 
 # reset release, synchronous to CLK outside the block
 set_input_delay -clock clk -max 5.0 [get_ports RST_N]

@@ -32,6 +32,7 @@ module sar_logic (
   logic        sync_clear_n;
   logic        count_clear_n;
   logic        gated_clock;
+  logic        comparator_clock;
   logic [3:0]  cycle;
   logic [3:0]  cycle_next;
   logic        window;
@@ -91,10 +92,19 @@ module sar_logic (
       window <= cycle_next >= 4'd4;
     end
 
-  // The window changes only on rising CLK edges, while ~CLK is low, so CLKC
-  // is glitch-free as long as the window flop's clock-to-output delay exceeds
-  // the delay of the CLK inverter.
-  assign CLKC = ~CLK & window;
+  // comparator clock
+  // The kit's clock gate latches the window while CLK is high, so CLKC is ~CLK
+  // in cycles 4 to 15 whatever the skew between the window flop and the gate.
+  // The AND with the window only takes CLKC low at once in reset and
+  // power-down. It cannot glitch, because the latched window is still low
+  // whenever the window rises.
+  sky130_fd_sc_hd__dlclkp_1 comparator_gate (
+    .CLK  (~CLK),
+    .GATE (window),
+    .GCLK (comparator_clock)
+  );
+
+  assign CLKC = comparator_clock & window;
 
   // decision capture and switch drivers
   // Each switch is driven by a flop of its own (equal to done_j and d_j).

@@ -42,6 +42,18 @@ With `output wire [34:0] out_vec` the ngspice transient never progressed past th
 
 The decision patterns were first declared `[12:1]` and indexed by decision number, which reversed every pattern (720 read as 83). They are now declared `[1:12]` with decision 1 leftmost. A zero-argument function that tested the outputs for X reported unknown values while the same outputs printed as known, so the test now applies `$isunknown` to a wire. The CLKC pulse counter was not cleared by a mid-conversion reset and counted 19 pulses in the following conversion. It is now cleared on every cycle 0.
 
+### Flow stopped on the power-down logic
+
+The flow's slang front end stopped on the gated logic twice: it did not know the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), and with the gate declared it rejected the release synchroniser and the wake and assist counts, whose flops have both an asynchronous set and clear ("multiple asynchronous loads unsupported"). Rewriting those flops with one asynchronous load whose value follows PD broke the logic testbench (8 of 111 checks), because Icarus runs an edge-triggered block once at the load's edge and misses a PD that rises while RST_N is already low. The flow now uses the stock Verilog front end, which reads the kit's Liberty cells and maps the nine set-and-clear flops to sky130_fd_sc_hd__dfbbp_1. The routed netlist, simulated with the kit's functional cell models in the logic testbench outside CI, passed its 111 checks.
+
+### CLKC gate raced its clock after clock gating
+
+On the first routed gated logic the CLKC gate (~CLK and the window) had -0.206 ns of hold at the slow corner. Clock tree synthesis balanced the gate's CLK input against the flops behind the clock gate with a chain of eleven delay buffers, so CLK reached the gate 0.2 ns after the window flop had switched, and CLKC could pulse at the start of cycle 4. CLKC now comes from a second kit clock gate on ~CLK enabled by the window, whose latch holds the window while CLK is high, and its AND with the window only clears CLKC at once in reset and power-down. The gate's own setup and hold checks replace the hand-made check of the flow's timing script.
+
+### Clock tree kept drawing current in power-down
+
+With clkbuf_16 cells throughout the clock tree the Liberty estimate of the logic in power-down at tt was 69.7 uW (38.7 uA at 1.8 V), of which 65 uW was the tree ahead of the clock gates, which keeps toggling with CLK running. About sixty sinks need no such drive, and the tree is now built from clkbuf_2 and clkbuf_4: 24.5 uW (13.6 uA), with more hold slack at both corners.
+
 ## Reference buffer
 
 ### Well diodes broke the operating point
