@@ -127,7 +127,7 @@ Findings 16 to 20 come from a review of the signed-off converter, which read its
      - Every MSB unit sits in its own cell of a grounded met4 grid that also covers the bottom-plate tracks, TOP is joined in met5 above the grid, and the TOP trunk runs beyond the dummy ring.
      - array_weights in ``signoff/dac.toml`` (project row array_msb_share, 0.05 LSB). The model's SNDR with noise set to zero is stated in the datasheet.
 
-Findings 21 to 25 come from a review of the plan for the power-down mode and for the drawn comparator and sampler, which ran small decks of its own. The parts that cover them are not built yet, and each stands on ``signoff/pending``.
+Findings 21 to 25 come from a review of the plan for the power-down mode and for the drawn comparator and sampler, which ran small decks of its own. Findings 21 to 24 are covered by the power-down mode as built. The drawn comparator of finding 25 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,22 +142,22 @@ Findings 21 to 25 come from a review of the plan for the power-down mode and for
      - In power-down the bias generator's start-up stays armed, so its pull-down on IBIAS fights the power-down pull-up: 121 uA at tt with IBIAS at 1.16 V, and every PMOS mirror stays on.
      - high
      - A series NMOS, gated from PD inverted on VDDA, opens the start-up's pull-down path in power-down.
-     - Not built: the wake bench's pd_current_ua at every corner and its first right code after release (pending power_down).
+     - The wake bench's pd_current_ua at every corner (project row power_down_current_all, 5 uA, and the specification's power_down_current at tt) and its first code after release (row wake_up).
    * - 22
      - With the OTA output pulled to VSS but its first-stage output X1 left floating, input-pair leakage takes X1 to 0.74 V at ss_cold and the second stage drives 127 uA into the pull-down. At tt and ff_hot X1 stays high.
      - high
      - X1 is pulled to VDDA in power-down, as every node that power-down turns off is pulled to a rail.
-     - Not built: the wake bench's pd_current_ua, binding at every corner (pending power_down).
+     - The wake bench's pd_current_ua, binding at every corner (project row power_down_current_all). The planted fault ``tests/faults/x1_pull_up_missing.patch`` leaves the pull-up out, and that row must fail.
    * - 23
      - A 1 uA power-down budget with CLK running cannot hold: 52 clocked flip-flops draw about 43 uA from VDDD at 32 MHz, which a bench with the logic in d_cosim cannot show.
      - high
      - The budget covers VDDA. The logic gates the clock of every flip-flop but the release synchroniser in power-down, and its VDDD current is stated from the flow's power report.
-     - Not built: the wake bench, the logic bench's check that no gated flip-flop toggles, and the flow's power figure (pending power_down).
+     - The wake bench (VDDA). ``tests/sar_logic_tb.sv`` fails on any edge of the gated clock in power-down. The flow bench prints the logic's power-down power from the routed block with the tt Liberty (pd_logic_current_ua, stated in the datasheet as an estimate).
    * - 24
      - At +54 % of full scale a code within 1 LSB passes a VREF error of 3 mV, so a wake row there cannot see an unsettled reference. At ss_cold with the passives high VREF came within 0.5 mV 2.24 us after release, which puts a first VALID that waits for it near 3.1 us.
      - medium
-     - The wake bench converts at +90 % of full scale and prints the VREF error over the first valid conversion's windows and the analog settle time. A wake assist is added if the margin is thin.
-     - Not built: the wake bench's code_error_lsb, vref_error_mv and settle_us at every corner and at the crossings (pending wake_up, wake_up_time).
+     - The wake bench converts at +90 % of full scale and prints the VREF error over the first valid conversion's windows and the analog settle time. A wake assist bypasses the kickback filter's resistor for 32 clocks after release.
+     - The wake bench's code_error_lsb (row wake_up), wake_us (row wake_up_time), vref_error_mv (project row wake_vref_error, 0.5 mV) and settle_us (printed) at every corner, and at the crossings in ``doc/crossings.md``.
    * - 25
      - The comparator's offset bench steps 0.64 mV and drives its inputs through 1 kOhm and 1.2 pF, so it cannot resolve a 0.5 mV layout row and drains most of any unequal clock coupling before the decision, while the converter's top plates float.
      - medium

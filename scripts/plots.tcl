@@ -129,7 +129,7 @@ foreach row $rows {
         continue
     }
     set last $time
-    lappend lines "[expr {1e6 * $time}] $vref [expr {$valid > 0.5}] [expr {$pd > 0.5}] [expr {max(abs($current), 0.01)}]"
+    lappend lines "[expr {1e6 * $time}] $vref [expr {$valid > 0.5}] [expr {$pd > 0.5}] [expr {max(abs($current), 0.001)}]"
 }
 write_file [file join $work wake.dat] [join $lines \n]
 set data [file join $work wake.dat]
@@ -144,10 +144,12 @@ plot '$data' using 1:2 with lines linecolor rgb '#2060b0' notitle
 set ylabel 'Logic level'
 set yrange \[-0.2:2.4\]
 set ytics ('0' 0, '1' 1)
+set key at graph 0.5, graph 0.8
 plot '$data' using 1:(\$4 + 1.2) with lines linecolor rgb '#c03030' title 'PD (offset)', \
     '$data' using 1:3 with lines linecolor rgb '#208020' title 'VALID'
 set ytics autofreq
 set yrange \[*:*\]
+unset key
 set logscale y
 set ylabel 'VDDA current (uA)'
 set xlabel 'Time (us)'

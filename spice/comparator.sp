@@ -1,4 +1,4 @@
-.subckt comparator VDDA VSS PD IBIAS CLKC INP INN OUTP OUTN
+.subckt comparator VDDA VSS PD ASSIST IBIAS CLKC INP INN OUTP OUTN
 
 * clock inverter
 XCP clkb CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, edges well inside a half cycle
@@ -93,5 +93,13 @@ XPDP pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 ad=0.12 as=0.12 
 XBU pbias pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, little leakage into pbias at ff_hot; the tail units off
 CWPD PD VSS 8f $ 80 um at 0.1 fF/um from the logic
 CWPDB pdb VSS 0.5f $ 5 um at 0.1 fF/um
+
+* wake assist
+* After power-down the filter caps start at VDDA, and their discharge through XRB pushes up to
+* 12 uA into IBIAS for about 0.5 us, which moves the OTA's bias and VREF by up to 1 mV. While
+* ASSIST is high an nmos shorts XRB, so pbias reaches IBIAS within tens of nanoseconds. ASSIST is
+* also high in power-down, where both ends sit at VDDA and the switch passes nothing.
+XMBA IBIAS ASSIST pbias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 7 kOhm at 0.5 V, a bin that checks clean; placed last to keep the mismatch draws above
+CWAS ASSIST VSS 8f $ 80 um at 0.1 fF/um from the logic
 
 .ends

@@ -13,7 +13,7 @@ A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. 
                      |                                                        |
                      +--[comparator]--OUTP/OUTN-->[sar_logic in d_cosim]------+--> CODE[9:0], VALID
                            ^   ^                          ^
-                      CLKC |   +-- IBIAS [bias_gen]       +-- CLK, RST_N
+                      CLKC |   +-- IBIAS [bias_gen]       +-- CLK, RST_N, PD
 ```
 
 ## Ports
@@ -24,6 +24,7 @@ A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. 
 | VREF_IN | analog in | 0.8 V reference, buffer input |
 | CLK | in | 32 MHz clock, VDDD levels |
 | RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, active high, VDDD levels |
 | CODE[9:0] | out | corrected code, straight binary, 511 or 512 at zero input |
 | VALID | out | high for one clock when CODE is new, every 16 clocks; the first strobe follows the 18th rising edge after reset release |
 | VDDA, VDDD | supply | analog and logic supplies, 1.71 to 1.89 V |
@@ -48,10 +49,12 @@ Every block that is still a schematic carries a capacitance to VSS on each of it
 | Block | Nets with estimated loads |
 |---|---|
 | bootstrap | the boosted gate G (15 um) and its coupling to the TOP route, GD, P, Q, Z, SAMPLE from its driver (40 um), SI, SAMPLEB, VIN, TOP from the array's TOP exit (56 um), X from the X exit (3 um) |
-| comparator | INP and INN from the array's TOP exits (90 um each), tail, fp and fn, ap and an, xp and xn, yp and yn, sp and sn, OUTP and OUTN to the logic, CLKC from the logic's clock buffer, clkb, pbias |
+| comparator | INP and INN from the array's TOP exits (90 um each), tail, fp and fn, ap and an, xp and xn, yp and yn, sp and sn, OUTP and OUTN to the logic, CLKC from the logic's clock buffer, clkb, pbias, PD from the logic (80 um) and its inverted pdb |
 | dac_switches | each group's control DN from the logic (100 um), each bottom plate to the array's exit (20 um), the VREF trunk along both halves (240 um) |
-| ref_ota | IBIAS from bias_gen, the reference pin route, NBIAS, TAIL, X1, XD, NZ |
-| ref_follower | GATE, FB, G2 along the eleven follower copies, VREF to the decoupling and the switch trunk |
+| ref_ota | IBIAS from bias_gen, the reference pin route, NBIAS, TAIL, X1, XD, NZ, PD from the logic (100 um) and its inverted pdb |
+| ref_follower | GATE, FB, G2 along the eleven follower copies, VREF to the decoupling and the switch trunk, PD and ASSIST from the logic (100 um each), and the inverted assistb |
+
+bias_gen carries no estimated loads yet. Its nets are short and internal, apart from IBIAS, whose route is loaded in ref_ota.
 
 ## Results
 

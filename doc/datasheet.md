@@ -13,7 +13,7 @@ caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for S
                      |                                                        |
                      +--[comparator]--OUTP/OUTN-->[sar_logic]-----------------+--> CODE[9:0], VALID
                            ^   ^                          ^
-                      CLKC |   +-- IBIAS [bias_gen]       +-- CLK, RST_N
+                      CLKC |   +-- IBIAS [bias_gen]       +-- CLK, RST_N, PD
 ```
 
 | Block | Function |
@@ -24,7 +24,7 @@ caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for S
 | comparator | PMOS-input double-tail dynamic comparator with an output latch; its tail of twelve bias units is always on and biased through a local filtered line |
 | ref_ota, ref_follower | two-stage Miller OTA with a series-resistor zero, driving a replica nfet_01v8_lvt follower in deep n-well; the main follower (eleven copies) drives VREF through an RC filter, with 12.7 pF of decoupling |
 | bias_gen | beta-multiplier current reference with start-up |
-| sar_logic | sequencer, switch control and digital error correction in SystemVerilog |
+| sar_logic | sequencer, switch control, digital error correction and power-down control in SystemVerilog, with the kit's clock gates on the flip-flops and on CLKC |
 
 ## Ports
 
@@ -34,6 +34,7 @@ caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for S
 | VREF_IN | analog in | 0.8 V reference, buffer input |
 | CLK | in | 32 MHz clock, VDDD levels |
 | RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, active high, VDDD levels |
 | CODE[9:0] | out | corrected code, straight binary, 511 or 512 at zero input |
 | VALID | out | high for one clock when CODE is new |
 | VDDA | supply | analog supply, 1.71 to 1.89 V |
@@ -55,6 +56,34 @@ A conversion takes 16 cycles of CLK: 4 of tracking and 12 decisions. SAMPLE fall
 | Reset | RST_N low holds SAMPLE and CLKC low, every plate at VREF, CODE at 0 and VALID low |
 
 The first conversion after reset is complete, but the bootstrap capacitors charge while SAMPLE is low, so the benches leave it out.
+
+## Power-down
+
+PD high turns off every bias of the converter. It acts on the analog blocks directly, so the converter also powers down with CLK stopped, and every node that it turns off is pulled to a rail. PD reaches the VDDA domain only through NMOS gates to VSS and inverters supplied from VDDA, so a VDDD-level PD up to 0.18 V below VDDA leaves no PMOS partly on.
+
+| Block | In power-down |
+|---|---|
+| sar_logic | held as in reset: SAMPLE and CLKC low, every plate on VREF, VALID low, ASSIST high; CODE keeps its last value; the clock of every flip-flop but the release synchroniser is gated off |
+| bias_gen | IBIAS at VDDA and NB at VSS, with the start-up's pull-down path opened |
+| ref_ota | tail and sinks off, OUT at VSS, first-stage output X1 at VDDA |
+| ref_follower | GATE and G2 at VSS, so both followers are off and VREF falls to VSS |
+| comparator | local bias line pbias at VDDA, tail off |
+| bootstrap, dac_switches | static, as in reset |
+
+A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 32 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly. VALID stays low for a fixed count, the defined wake-up time.
+
+| Parameter | Value |
+|---|---|
+| Wake-up time | 83 clocks from the first rising CLK edge after PD falls to the edge that raises VALID, 2.594 us at 32 MHz, plus the time from the release to that first edge |
+| First VALID after wake-up | carries the fifth conversion after the release, sampled on the edge 70 clocks (2.19 us) after the first edge; the four before it are converted but not strobed |
+| ASSIST | high in power-down and for 32 clocks after the first edge (1.0 us) |
+| RST_N during power-down | the logic stays held, and the wake-up counts from the release of PD |
+
+The wake-up holds only while RST_N stays high from the release of PD until the first VALID. A reset during the wake-up count ends ASSIST and reloads the count of one slot that follows a reset, so a VALID can then come before VREF has settled, and a release of PD while RST_N is low leaves a plain reset without the assist.
+
+PWRDOWN_FIGURES
+
+![Power-down and release at tt](wake.png)
 
 ## Electrical characteristics
 

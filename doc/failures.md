@@ -239,3 +239,7 @@ With the model parameter check on, the inverters' nfet at W=0.42 and L=0.15 repo
 ### Wake deck stopped on a time reversal in d_cosim
 
 The first whole-converter wake run at tt (0.4 ns steps) ended with "time reversal in Icarus Shim VPI" 2 ns after PD rose, and signoff voided it, although its figures read right (pd_current 4.4 nA, wake 2.608 us, code error 0). PD reaches the analog pull-downs and the logic's input bridge within the same few tens of picoseconds, so the solver rejects a step just after the logic has run ahead, and d_cosim's Icarus shim cannot back up. At 0.2 ns steps tt still stopped at the PD rise (ss_cold ran through). With breakpoints every 20 ps over 3 ns at each PD edge, from a guard source that loads nothing, the PD rise ran through at 0.4 ns, but tt and ff_hot then stopped in the first conversion after release (at 0.39 and 0.33 us), where the comparator decides on a bias still settling. The deck now runs at 0.2 ns with the guards.
+
+### VREF slow after release at ff, 125 C, 1.71 V with passives high
+
+At the crossing ff_hot_passives_high the wake deck read a VREF error of 0.583 mV over the first valid conversion's windows against the project's 0.5 mV, with a settle time of 2.28 us (make crossings on commit 59259c0). A rerun with the buffer's nodes saved showed GATE and G2 settled within 0.7 us of the release, while FB, and VREF with it, crept up by 1 mV over the next 1.5 us. The bias line IBIAS was still 63 mV above its final 0.487 V at 1 us and 8 mV at 2.1 us: the comparator's bias filter caps, held at VDDA in power-down, discharged through the 100 kOhm filter resistor into IBIAS, and the OTA's systematic offset followed its bias current. The fix shorts the filter resistor with an nmos while ASSIST is high, so the caps reach IBIAS within tens of nanoseconds of the release.
