@@ -156,7 +156,7 @@ Findings 21 to 25 come from a review of the plan for the power-down mode and for
    * - 24
      - At +54 % of full scale a code within 1 LSB passes a VREF error of 3 mV, so a wake row there cannot see an unsettled reference. At ss_cold with the passives high VREF came within 0.5 mV 2.24 us after release, which puts a first VALID that waits for it near 3.1 us.
      - medium
-     - The wake bench converts at +90 % of full scale and prints the VREF error over the first valid conversion's windows and the analog settle time. A wake assist bypasses the kickback filter's resistor for 32 clocks after release.
+     - The wake bench converts at +90 % of full scale and prints the VREF error over the first valid conversion's windows and the analog settle time. For 32 clocks after release a wake assist bypasses the kickback filter's resistor and shorts the comparator's bias filter, whose discharge into the shared bias line had left VREF 0.583 mV off at the crossing ff_hot_passives_high.
      - The wake bench's code_error_lsb (row wake_up), wake_us (row wake_up_time), vref_error_mv (project row wake_vref_error, 0.5 mV) and settle_us (printed) at every corner, and at the crossings in ``doc/crossings.md``.
    * - 25
      - The comparator's offset bench steps 0.64 mV and drives its inputs through 1 kOhm and 1.2 pF, so it cannot resolve a 0.5 mV layout row and drains most of any unequal clock coupling before the decision, while the converter's top plates float.

@@ -58,42 +58,54 @@ bias_gen carries no estimated loads yet. Its nets are short and internal, apart 
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` on commit c577720 (2026-12-24), the supply ripple row from the clean-clone CI run of commit 44326ab named under Running, which gave every other figure of the table again (the dc deck's analysis time aside). The dc, ripple, dac_weights, model and agreement benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only, with the estimated wire loads above. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
+The figures below come from `signoff run signoff/adc.toml` on commit 2775456 (2026-12-24). The dc, ripple, wake, dac_weights, model and agreement benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only, with the estimated wire loads above. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_tt, function (dc.bad_conversions) | extracted array | 0 | 0 | 0 | 0 |
-| linearity_tt, linearity (dc.inl_lsb) | extracted array | 3 at tt, 4 | 0.81 LSB | 1.19 LSB | 1.11 LSB |
-| gain_error (dc.gain_error_pct) | extracted array | reported | -9.8 % | -8.7 % | -11.2 % |
+| linearity_tt, linearity (dc.inl_lsb) | extracted array | 3 at tt, 4 | 0.81 LSB | 1.70 LSB | 0.89 LSB |
+| gain_error (dc.gain_error_pct) | extracted array | reported | -9.8 % | -8.7 % | -11.1 % |
 | power (dc.power_mw) | extracted array | 1.2 mW at tt | 0.83 mW | | |
 | supply_ripple (ripple.code_shift_lsb) | extracted array | 3 LSB | 1 LSB | 2 LSB | 1 LSB |
-| comparator_offset (sigma of 30 samples) | schematic | 8 mV (stretch 5) | 5.31 mV | | |
-| buffer_phase_margin | schematic | 55 deg | 89.7 deg | 90.7 deg | 87.6 deg |
-| startup (settle_us) | schematic | 5 us | 2.05 us | 2.42 us | 1.28 us |
+| comparator_offset (sigma of 30 samples) | schematic | 8 mV (stretch 5) | 4.92 mV | | |
+| buffer_phase_margin | schematic | 55 deg | 89.6 deg | 90.6 deg | 87.5 deg |
+| startup (settle_us) | schematic | 5 us | 2.06 us | 2.43 us | 1.29 us |
 | msb_redundancy (msb_margin_lsb) | extracted array | 0 LSB min | 30.98 LSB | 31.10 LSB | 30.86 LSB |
 | lsb_binary (lsb_excess_lsb) | extracted array | 0.5 LSB | 0.012 LSB | 0.013 LSB | 0.009 LSB |
 | sndr (model.sndr_db, -1 dBFS at 999.3 kHz) | model | 55 dB (58 stretch at tt) | 58.53 dB | 60.05 dB | 57.47 dB |
-| model_agreement (agreement.code_diff_lsb) | model and extracted array | 2 LSB | 1 LSB | 4 LSB (pending) | 1 LSB |
+| model_agreement (agreement.code_diff_lsb) | model and extracted array | 2 LSB | 2 LSB | 5 LSB (pending) | 1 LSB |
+| wake_up (wake.code_error_lsb) | extracted array | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
+| wake_up_time (wake.wake_us) | extracted array | 3 us | 2.608 us | 2.608 us | 2.608 us |
+| power_down_current, power_down_current_all (wake.pd_current_ua) | extracted array | 1 uA at tt, 5 uA | 0.0042 uA | 0.0011 uA | 2.25 uA |
+| wake_vref_error (wake.vref_error_mv) | extracted array | 0.5 mV | 0.110 mV | 0.078 mV | 0.188 mV |
+| wake.settle_us (printed) | extracted array | | 0.749 us | 0.717 us | 0.936 us |
 | logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | model with ideal parameters | 0 | 0, 0 | | |
 | flow_routing (flow.route_violations) | routed logic | 0 | 0 | | |
-| setup and hold slack, slow and fast Liberty, 5 % derate | routed logic | 0 ns min | setup 5.257 / 6.837 ns, hold 0.544 / 0.279 ns | | |
-| vref_recovery (dc.vref_error_mv, integration windows) | extracted array | 0.5 mV | 0.17 mV | 0.14 mV | 0.27 mV |
+| setup and hold slack, slow and fast Liberty, 5 % derate | routed logic | 0 ns min | setup 4.534 / 6.612 ns, hold 0.963 / 0.297 ns | | |
+| flow.pd_logic_current_ua (printed, tt Liberty estimate) | routed logic | | 13.6 uA | | |
+| vref_recovery (dc.vref_error_mv, integration windows) | extracted array | 0.5 mV | 0.17 mV | 0.14 mV | 0.26 mV |
 | final_common_mode (dc.final_cm_v) | extracted array | 0.50 V min | 0.528 V | 0.526 V | 0.530 V |
-| mismatch_function, mismatch_linearity (5 samples at tt) | extracted array | 0, 4 LSB | 0, 0.98 LSB worst | | |
-| vref_kick (block bench) | schematic | 0.5 mV | 0.048 mV | 0.031 mV | 0.069 mV |
+| mismatch_function, mismatch_linearity (5 samples at tt) | extracted array | 0, 4 LSB | 0, 1.20 LSB worst | | |
+| vref_kick (block bench) | schematic | 0.5 mV | 0.048 mV | 0.031 mV | 0.070 mV |
 | bridge_ratio (lsb_ratio_error_pct) | extracted array | 1 % | -0.11 % | -0.26 % | 0.08 % |
 | gate_drive (sampler) | schematic | 1.4 V | 1.57 V | 1.51 V | 1.59 V |
 | tracking_error (sampler) | schematic | 0.25 LSB | 0.0006 LSB | 0.0002 LSB | 0.052 LSB |
-| device_stress (sampler, at VDDA 1.71 and 1.89 V) | schematic | 1.95 V | 1.861, 1.946 V | 1.867, 1.948 V | 1.945, 1.945 V |
+| device_stress (sampler, at VDDA 1.71 and 1.89 V) | schematic | 1.95 V | 1.861, 1.945 V | 1.867, 1.948 V | 1.945, 1.945 V |
 | comparator_noise (.noise estimate, worse common mode) | schematic | 450 uV | 145 uV | 94 uV | 231 uV |
 | comparator_decision (0.1 LSB, 0.50 V) | schematic | 5 ns | 2.44 ns | 4.30 ns | 1.48 ns |
-| reference_ripple (buffer_ripple) | schematic | 3 mV | 2.22 mV | 2.34 mV | 2.24 mV |
+| reference_ripple (buffer_ripple) | schematic | 3 mV | 2.22 mV | 2.35 mV | 2.24 mV |
 | buffer_power (buffer_ripple) | schematic | 0.75 mW at tt | 0.73 mW | | |
-| dc_analysis_time (printed) | extracted array | 600 s | 533.6 s (565.0 s in CI) | | |
+| dc_analysis_time (printed) | extracted array | 600 s | 128.3 s | | |
 
-The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 53, 236, 420, 604, 788 and 970 at tt, 59, 241, 422, 604, 786 and 965 at ss_cold, and 46, 231, 418, 606, 792 and 977 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error is taken over every integration window of the comparator, from the CLKC edge to the decision, against VREF's static value before reset release. The code bits do not glitch between strobes: the whole-converter decks write the simulator's own time points, and an earlier linearized record only appeared to drop CODE[0] through rounding of the interpolated code.
+The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 53, 236, 420, 604, 788 and 970 at tt, 60, 241, 422, 605, 787 and 965 at ss_cold, and 47, 232, 418, 606, 792 and 977 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error is taken over every integration window of the comparator, from the CLKC edge to the decision, against VREF's static value before reset release. The code bits do not glitch between strobes: the whole-converter decks write the simulator's own time points, and an earlier linearized record only appeared to drop CODE[0] through rounding of the interpolated code.
 
-The agreement row misses at ss_cold, where the transistors gave 152, 571 and 930 for the model's 148, 567 and 930, and it stands on `signoff/pending` with three recorded attempts (design failures, "Agreement missed at ss_cold"). At ss_cold and 0.9 V common mode the comparator keeps its previous decision for inputs within about 3.5 mV when its inputs float, as the top plates do, but only the first decisions, which have redundancy, meet that common mode, and the cause of the miss is not yet found.
+Several figures differ from those of the earlier run of commit c577720 (comparator offset 5.31 mV, agreement 1 and 4 LSB at tt and ss_cold, dc analysis time 533.6 s). The agreement bench on commit 0b371fb gave 5 LSB at ss_cold and 2 LSB at ff_hot on this machine, before any circuit of this table changed, so those figures moved with the machine's simulation set-up. The comparator's assist switch (commit 2775456 against 59259c0) moved the agreement from 1 to 2 LSB at tt and from 2 to 1 LSB at ff_hot, and two DC codes by 1 LSB at ss_cold and ff_hot, where INL went from 1.20 to 1.70 LSB.
+
+The agreement row misses at ss_cold, where the transistors gave 153, 571 and 930 for the model's 148, 567 and 930, and it stands on `signoff/pending` with three recorded attempts (design failures, "Agreement missed at ss_cold"). A later design review traced the difference to the benches' input step, which arrives 2 ns after the clock edge that ends tracking, while the sampling switch is still on at ss_cold. Moving the step and stating the aperture delay are not done yet.
+
+## Power-down
+
+PD (VDDD levels, active high) turns off every bias of the converter at once, with or without CLK, and pulls every node that it turns off to a rail. The logic holds its reset state, keeps CODE and gates the clock of every flip-flop but its release synchroniser. After the release the converter converts at once, ASSIST shorts the reference buffer's kickback filter and the comparator's bias filter for 32 clocks, and VALID returns after a fixed count: 83 clocks from the first rising CLK edge after the release, 2.608 us in the wake bench. RST_N must stay high from the release until that first VALID, because a reset during the count shortens it. The wake bench (benches/wake.sp) converts +90 % of full scale before 2.5 us of power-down and after the release, and its figures are in the table above. It simulates 6.9 us at steps of up to 0.2 ns, with breakpoint guards at the PD edges, in 307.1 s of analysis time at tt (44 s a microsecond, against 35 s for the dc deck's 3.6 us in 128.3 s of the same run). The datasheet gives the states of each block, the sequence and the logic's estimated current, and `doc/wake.png` shows VREF, PD, VALID and the VDDA current through a power-down at tt.
 
 The bootstrap's largest device voltage is 1.948 V at ss_cold and 1.89 V, against 1.95 V, the top of the range over which the kit's 1.8 V device models are characterised (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET and its PMOS and low-VT companions). The sampler bench runs with reltol 1e-4, because the default integration misplaced the boosted nodes at the sample edges by up to 0.2 V.
 
@@ -101,9 +113,9 @@ The model (rtl/adc_model.sv) takes its parameters from block runs of the same co
 
 In the five mismatch samples of the dc deck at tt, where every MIM unit of the extracted array and every transistor draws its own mismatch, no conversion was bad and the INL stayed within 0.98 LSB.
 
-Four planted faults are caught: the OTA's zero resistor left out (buffer_phase_margin), one M12 stub joined to the M8 track in the layout (LVS of dac.toml), a weight of 95 for 96 in the logic's correction sum (logic_bench), and the controls of the M4 and M3 groups crossed in the dac switches, which dac_weights then reads as swapped steps and which takes the model's SNDR below 55 dB (sndr, 30.2 dB at ff_hot when the model bench was run with the patch by hand).
+Five planted faults are caught: the OTA's zero resistor left out (buffer_phase_margin), the OTA's X1 pull-up left out, which lets X1 float in power-down (power_down_current_all, 123 to 139 uA against 5 uA at the three corners in the faults check of the run above), one M12 stub joined to the M8 track in the layout (LVS of dac.toml), a weight of 95 for 96 in the logic's correction sum (logic_bench), and the controls of the M4 and M3 groups crossed in the dac switches, which dac_weights then reads as swapped steps and which takes the model's SNDR below 55 dB (sndr, 30.2 dB at ff_hot when the model bench was run with the patch by hand).
 
-The whole-converter decks step up to 0.4 ns (dc, agreement) and 0.2 ns (ripple) and write the simulator's own points. Side by side at tt on commit ecad07d, with both decks running at once, the dc deck at 0.1 ns took 624.5 s of analysis time and at 0.4 ns 359 s, 42 % less, with the same six codes, the same INL of 0.371 LSB and a VREF error of 0.151 and 0.154 mV. The ripple deck at 0.4 ns stopped at ss_cold on a time reversal inside d_cosim's Icarus shim, so it runs at 0.2 ns, and its analysis time was not measured side by side. Each block's shortest bench was not rerun at the crossings of the specification's ranges with this change, so `doc/crossings.md` still holds the figures of commit 117ab40.
+The whole-converter decks step up to 0.4 ns (dc, agreement) and 0.2 ns (ripple) and write the simulator's own points. Side by side at tt on commit ecad07d, with both decks running at once, the dc deck at 0.1 ns took 624.5 s of analysis time and at 0.4 ns 359 s, 42 % less, with the same six codes, the same INL of 0.371 LSB and a VREF error of 0.151 and 0.154 mV. The ripple deck at 0.4 ns stopped at ss_cold on a time reversal inside d_cosim's Icarus shim, so it runs at 0.2 ns, and its analysis time was not measured side by side. `make crossings` ran each block's shortest bench, the dc deck and the wake deck at the crossings of the specification's ranges on commit 2775456 (`doc/crossings.md`). Every row binding there was met. The rows held at tt alone missed as before at some points: buffer_power at ff_hot_low_supply and ss_cold_passives_low (0.78 and 0.84 mW), and power_down_current at the three hot points (1.66 to 2.25 uA).
 
 ## Layout of the repository
 
@@ -112,7 +124,7 @@ The whole-converter decks step up to 0.4 ns (dc, agreement) and 0.2 ns (ripple) 
 | spice/ | one subcircuit a file: the leaf blocks bootstrap, dac_array, dac_switches, comparator, ref_ota, ref_follower, bias_gen, and the parents refbuf, adc_core and adc_top |
 | layout/ | the Magic Tcl script of the DAC array |
 | rtl/ | sar_logic in SystemVerilog, its d_cosim wrapper sar_cosim, and the real-number model adc_model |
-| flow/ | the OpenROAD flow configuration, constraints and script of sar_logic |
+| flow/ | the OpenROAD flow configuration, constraints, run script and the timing and power-down power scripts of sar_logic |
 | benches/ | plain ngspice decks, one a bench |
 | scripts/ | Tcl measurements of the benches, the crossings table writer and the layout picture |
 | signoff/ | the locked limits, the converter's configuration (adc.toml), the array's (dac.toml) and the pending list |

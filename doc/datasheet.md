@@ -21,7 +21,7 @@ caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for S
 | bootstrap | bootstrapped NMOS sampling switch to the top plate, with a second switch that joins the LSB-array node X to TOP while tracking; every device stays within 1.95 V at VDDA up to 1.89 V |
 | dac_array | differential array of 4 x 4 um cap_mim_m3_1 units: MSB groups 12, 8, 4, 3, 2, 1, a bridge of 3, LSB groups 16, 8, 4, 2, 1 and a 13-unit dummy with a trim, drawn in Magic with every MSB unit in a grounded met4 grid |
 | dac_switches | one plate switch a group (a driver and an NMOS switch pair, break-before-make, VREF or ground), sized with the group |
-| comparator | PMOS-input double-tail dynamic comparator with an output latch; its tail of twelve bias units is always on and biased through a local filtered line |
+| comparator | PMOS-input double-tail dynamic comparator with an output latch; its tail of twelve bias units is always on and biased through a local filtered line, which ASSIST shorts after power-down |
 | ref_ota, ref_follower | two-stage Miller OTA with a series-resistor zero, driving a replica nfet_01v8_lvt follower in deep n-well; the main follower (eleven copies) drives VREF through an RC filter, with 12.7 pF of decoupling |
 | bias_gen | beta-multiplier current reference with start-up |
 | sar_logic | sequencer, switch control, digital error correction and power-down control in SystemVerilog, with the kit's clock gates on the flip-flops and on CLKC |
@@ -67,10 +67,10 @@ PD high turns off every bias of the converter. It acts on the analog blocks dire
 | bias_gen | IBIAS at VDDA and NB at VSS, with the start-up's pull-down path opened |
 | ref_ota | tail and sinks off, OUT at VSS, first-stage output X1 at VDDA |
 | ref_follower | GATE and G2 at VSS, so both followers are off and VREF falls to VSS |
-| comparator | local bias line pbias at VDDA, tail off |
+| comparator | local bias line pbias at VDDA, tail off; ASSIST shorts the bias filter for 32 clocks after release |
 | bootstrap, dac_switches | static, as in reset |
 
-A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 32 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly. VALID stays low for a fixed count, the defined wake-up time.
+A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 32 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly, and shorts the comparator's bias filter, whose capacitors would otherwise drag the shared bias line and with it VREF for about a microsecond. VALID stays low for a fixed count, the defined wake-up time.
 
 | Parameter | Value |
 |---|---|
@@ -81,7 +81,18 @@ A conversion under way when PD rises is dropped and gets no VALID. The release i
 
 The wake-up holds only while RST_N stays high from the release of PD until the first VALID. A reset during the wake-up count ends ASSIST and reloads the count of one slot that follows a reset, so a VALID can then come before VREF has settled, and a release of PD while RST_N is low leaves a plain reset without the assist.
 
-PWRDOWN_FIGURES
+The figures below come from the wake bench, a whole-converter deck on transistors with the extracted array, and from the flow's power report, in the run named under Sources. The wake bench converts +90 % of full scale, holds PD high for 2.5 us with CLK running, and releases it in the low half of a clock cycle, 14 ns before the first rising edge.
+
+| Parameter | Source | tt | ss_cold | ff_hot | Unit | Specification |
+|---|---|---|---|---|---|---|
+| Wake-up time, PD release to the first VALID | extracted | 2.608 | 2.608 | 2.608 | us | at most 3 |
+| First code after wake-up against the code before power-down | extracted | 0 | 0 | 0 | LSB | within 1 |
+| VREF error over the first valid conversion's integration windows | extracted | 0.110 | 0.078 | 0.188 | mV | project budget 0.5 |
+| VREF within 0.5 mV of its value before power-down, from the release | extracted | 0.749 | 0.717 | 0.936 | us | printed |
+| VDDA current in power-down | extracted | 0.0042 | 0.0011 | 2.25 | uA | at most 1 at tt, project budget 5 at every corner |
+| VDDD current of the logic in power-down, CLK at 32 MHz | routed logic, tt Liberty | 13.6 | | | uA | estimate |
+
+The VDDA current is the average over the last 0.5 us of power-down, taken from the transient. The logic runs in d_cosim and draws no current in simulation, so its figure is an estimate from the flow's power report on the routed block with the kit's tt Liberty at 1.8 V: both clock gates shut, every input at rest, and the clock tree ahead of the gates, the gates and the release synchroniser switching at 32 MHz (24.5 uW). With CLK stopped the logic leaks about 2 nW in the same Liberty. At the crossings of the ranges the VDDA current is up to 2.25 uA at 125 C (ff_hot_split_supply), and the VREF error of the first valid conversion up to 0.453 mV at ff, 125 C and 1.71 V with resistors and capacitors high, where VREF settles 1.78 us after release (doc/crossings.md).
 
 ![Power-down and release at tt](wake.png)
 
@@ -92,19 +103,19 @@ The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors an
 | Parameter | Source | Min | tt | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
 | SNDR, -1 dBFS at 999.3 kHz | model | 57.47 | 58.53 | 60.05 | dB | at least 55 at the worst corner, 58 at tt (stretch) |
-| Model against transistor codes, three inputs | model, extracted | 1 | 1 | 4 | LSB | at most 2 (missed at ss_cold, pending) |
-| INL of six DC inputs against their fitted line | extracted | 0.81 | 0.81 | 1.19 | LSB | at most 3 at tt, 4 at every corner |
-| Gain error against +-VREF | extracted | -11.2 | -9.8 | -8.7 | % | reported |
+| Model against transistor codes, three inputs | model, extracted | 1 | 2 | 5 | LSB | at most 2 (missed at ss_cold, pending) |
+| INL of six DC inputs against their fitted line | extracted | 0.81 | 0.81 | 1.70 | LSB | at most 3 at tt, 4 at every corner |
+| Gain error against +-VREF | extracted | -11.1 | -9.8 | -8.7 | % | reported |
 | Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 2 | LSB | at most 3 |
 | Analog supply power, converting | extracted | 0.68 | 0.83 | 1.02 | mW | at most 1.2 at tt |
-| Comparator offset, sigma of 30 samples | schematic | | 5.31 | | mV | at most 8 (5 stretch, missed) |
+| Comparator offset, sigma of 30 samples | schematic | | 4.92 | | mV | at most 8 (5 stretch) |
 | Comparator noise, input-referred, .noise estimate | schematic | 94 | 145 | 231 | uV rms | project budget 450 |
 | Comparator decision, 0.1 LSB at 0.50 V common mode | schematic | 1.48 | 2.44 | 4.30 | ns | project budget 5 |
 | Reference buffer phase margin | schematic | 87.6 | 89.7 | 90.7 | deg | at least 55 |
 | Start-up, VREF within 1.5 mV after a 1 us supply ramp | schematic | 1.28 | 2.05 | 2.42 | us | at most 5 |
 | Least MSB-array redundancy | extracted | 30.86 | 30.98 | 31.10 | LSB | at least 0 |
 | Binary LSB-array excess | extracted | 0.009 | 0.012 | 0.013 | LSB | at most 0.5 |
-| VREF error over the comparator's integration windows | extracted | 0.14 | 0.17 | 0.27 | mV | project budget 0.5 |
+| VREF error over the comparator's integration windows | extracted | 0.14 | 0.17 | 0.26 | mV | project budget 0.5 |
 | Sampling switch gate drive while tracking | schematic | 1.51 | 1.57 | 1.59 | V | project budget 1.4 |
 | Largest bootstrap device voltage, VDDA 1.71 and 1.89 V | schematic | 1.861 | 1.946 | 1.948 | V | project budget 1.95 |
 | Reference buffer power | schematic | 0.62 | 0.73 | 0.87 | mW | project budget 0.75 at tt |
@@ -139,7 +150,7 @@ The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale
 
 ## Logic
 
-sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/). CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 5.257 and 0.544 ns at the slow corner (ss_n40C_1v60) and 6.837 and 0.279 ns at the fast corner (ff_n40C_1v95), with a 5 % derate.
+sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/), with the flow's own Verilog front end, which maps the release synchroniser and the wake and assist counts to the kit's set-and-reset flops. The clock of every flip-flop but the release synchroniser passes one kit clock gate (sky130_fd_sc_hd__dlclkp_1), and CLKC is ~CLK through a second one, enabled by the window register, so CLKC cannot glitch whatever the clock tree's skew. CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 4.534 and 0.963 ns at the slow corner (ss_n40C_1v60) and 6.612 and 0.297 ns at the fast corner (ff_n40C_1v95), with a 5 % derate. The routed netlist, simulated with the kit's functional cell models in the logic testbench once outside CI, passed its 111 checks.
 
 ## Layout
 
@@ -149,6 +160,6 @@ The array occupies 204.3 x 69.4 um (14,176 um2), with 994 fF of extracted wiring
 
 ## Sources
 
-The electrical characteristics, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit c577720 (2026-12-24), except the supply ripple row, which comes from the clean-clone CI run of commit 44326ab, because the ripple deck of c577720 stopped at ss_cold (design failures, and README). That CI run gave every other figure of the table again. The layout figures come from `signoff run signoff/dac.toml` on the array of commit 1d13a78, which later commits keep. The mismatch and code-density records were made by scripts/model_sweeps.tcl on the block runs at tt of the run of c577720.
+The electrical characteristics, the power-down figures, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 2775456 (2026-12-24). Against the run of commit c577720, which gave the earlier figures, the comparator offset reads 4.92 mV (5.31 mV), the agreement 2 LSB at tt and 5 LSB at ss_cold (1 and 4 LSB), and the dc deck's analysis time at tt 128.3 s (533.6 s). The agreement bench on commit 0b371fb, before the power-down logic was routed, gave 5 LSB at ss_cold and 2 LSB at ff_hot on this machine, so the ss_cold figure moved with the machine's simulation set-up and not with the circuits. The comparator's assist switch (commit 2775456 against 59259c0) moved the agreement from 1 to 2 LSB at tt and from 2 to 1 LSB at ff_hot, and two DC codes by 1 LSB at ss_cold and ff_hot (INL 1.20 to 1.70 LSB at ss_cold). The comparator offset read 4.92 mV on both commits. The crossings come from `make crossings` on the same commit. The layout figures come from `signoff run signoff/dac.toml` on the array of commit 1d13a78, which later commits keep. The mismatch and code-density records were made by scripts/model_sweeps.tcl on the block runs at tt of the run of c577720.
 
 The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout picture by `make layout-png` (scripts/layout_png.py) from the built GDS.

@@ -242,4 +242,4 @@ The first whole-converter wake run at tt (0.4 ns steps) ended with "time reversa
 
 ### VREF slow after release at ff, 125 C, 1.71 V with passives high
 
-At the crossing ff_hot_passives_high the wake deck read a VREF error of 0.583 mV over the first valid conversion's windows against the project's 0.5 mV, with a settle time of 2.28 us (make crossings on commit 59259c0). A rerun with the buffer's nodes saved showed GATE and G2 settled within 0.7 us of the release, while FB, and VREF with it, crept up by 1 mV over the next 1.5 us. The bias line IBIAS was still 63 mV above its final 0.487 V at 1 us and 8 mV at 2.1 us: the comparator's bias filter caps, held at VDDA in power-down, discharged through the 100 kOhm filter resistor into IBIAS, and the OTA's systematic offset followed its bias current. The fix shorts the filter resistor with an nmos while ASSIST is high, so the caps reach IBIAS within tens of nanoseconds of the release.
+At the crossing ff_hot_passives_high the wake deck read a VREF error of 0.583 mV over the first valid conversion's windows against the project's 0.5 mV, with a settle time of 2.28 us (make crossings on commit 59259c0). A rerun with the buffer's nodes saved showed GATE and G2 settled within 0.7 us of the release, while FB, and VREF with it, crept up by 1 mV over the next 1.5 us. The bias line IBIAS was still 63 mV above its final 0.487 V at 1 us and 8 mV at 2.1 us: the comparator's bias filter caps, held at VDDA in power-down, discharged through the 100 kOhm filter resistor into IBIAS, and the OTA's systematic offset followed its bias current. The fix shorts the filter resistor with an nmos while ASSIST is high, so the caps reach IBIAS within tens of nanoseconds of the release. At the same point the VREF error is now 0.453 mV with a settle time of 1.78 us, and the settle time at tt and ss_cold fell from 0.967 and 1.217 us to 0.749 and 0.717 us (signoff run and make crossings on commit 2775456). A tail of about 0.3 mV is left at that crossing 1.6 us after release, whose cause was not traced.
