@@ -1,16 +1,7 @@
-set results $::env(FLOW_RESULTS)
-
-proc fail {message} {
-  puts stderr "flow: $message"
-  exit 1
-}
+source [file join [file dirname [info script]] load.tcl]
 
 if {[catch {
-  read_db $results/6_final.odb
-  read_liberty $::env(FLOW_LIB)
-  read_sdc $::env(FLOW_SDC)
-  set_propagated_clock [all_clocks]
-  read_spef $results/6_final.spef
+  load_routed
 
   # power-down with CLK running
   # Both clock gates are shut, so no clock passes them, and every input and

@@ -1,10 +1,6 @@
-set corner $::env(FLOW_CORNER)
-set results $::env(FLOW_RESULTS)
+source [file join [file dirname [info script]] load.tcl]
 
-proc fail {message} {
-  puts stderr "flow: $message"
-  exit 1
-}
+set corner $::env(FLOW_CORNER)
 
 proc figure {name value} {
   if {![string is double -strict $value] || abs($value) > 1e6} {
@@ -14,11 +10,7 @@ proc figure {name value} {
 }
 
 if {[catch {
-  read_db $results/6_final.odb
-  read_liberty $::env(FLOW_LIB)
-  read_sdc $::env(FLOW_SDC)
-  set_propagated_clock [all_clocks]
-  read_spef $results/6_final.spef
+  load_routed
 
   sta::redirect_file_begin $::env(FLOW_REPORT)
   report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 3

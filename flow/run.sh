@@ -30,42 +30,42 @@ if ! [[ $violations =~ ^[0-9]+$ ]]; then
 fi
 echo "route_violations = $violations"
 
-# timing, one corner a session
-for corner in slow fast; do
-  lib=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs" \
-    "print-${corner^^}_LIB_FILES" | sed -n 's/^[A-Z_]*: //p' || true)
-  [[ -f $lib ]] || { echo "flow: no single $corner Liberty file ($lib)" >&2; exit 1; }
-  FLOW_CORNER=$corner FLOW_LIB=$lib FLOW_RESULTS=$results FLOW_SDC=$root/flow/sar_logic.sdc \
-    FLOW_REPORT=$run/timing_$corner.rpt \
-    openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" \
-    >"$run/timing_$corner.log" 2>&1 || {
-      cat "$run/timing_$corner.log" >&2
-      echo "flow: timing at the $corner corner failed" >&2
-      exit 1
-    }
-  slack=$(grep -E "^(setup|hold)_slack_${corner}_ns = -?[0-9]+\.[0-9]+$" "$run/timing_$corner.log" || true)
-  [[ $(grep -c . <<<"$slack") -eq 2 ]] || {
-    echo "flow: no slack at the $corner corner, see $run/timing_$corner.log" >&2
+# one openroad session on the routed block, with FLOW_* in the environment, and its figures
+sta_run() {
+  local script=$1 log=$2 what=$3 pattern=$4 count=$5
+  openroad -no_init -no_splash -threads 1 -exit "$root/flow/$script" >"$log" 2>&1 || {
+    cat "$log" >&2
+    echo "flow: $what failed" >&2
     exit 1
   }
-  echo "$slack"
+  local figures
+  figures=$(grep -E "$pattern" "$log" || true)
+  [[ $(grep -c . <<<"$figures") -eq $count ]] || {
+    echo "flow: no figures from $what, see $log" >&2
+    exit 1
+  }
+  echo "$figures"
+}
+
+liberty() {
+  make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs" "print-$1" |
+    sed -n 's/^[A-Z_]*: //p' | tr ' ' '\n' | grep -E "$2" || true
+}
+
+export FLOW_RESULTS=$results FLOW_SDC=$root/flow/sar_logic.sdc
+
+# timing, one corner a session
+for corner in slow fast; do
+  lib=$(liberty "${corner^^}_LIB_FILES" .)
+  [[ -f $lib ]] || { echo "flow: no single $corner Liberty file ($lib)" >&2; exit 1; }
+  FLOW_CORNER=$corner FLOW_LIB=$lib FLOW_REPORT=$run/timing_$corner.rpt \
+    sta_run report.tcl "$run/timing_$corner.log" "timing at the $corner corner" \
+    "^(setup|hold)_slack_${corner}_ns = -?[0-9]+\.[0-9]+$" 2
 done
 
 # power-down power, tt Liberty, from the routed block with both clock gates shut
-lib=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs" \
-  print-LIB_FILES | sed -n 's/^[A-Z_]*: //p' | tr ' ' '\n' | grep 'tt_025C_1v80' || true)
+lib=$(liberty LIB_FILES tt_025C_1v80)
 [[ -f $lib ]] || { echo "flow: no single tt Liberty file ($lib)" >&2; exit 1; }
-FLOW_LIB=$lib FLOW_VDD=1.8 FLOW_RESULTS=$results FLOW_SDC=$root/flow/sar_logic.sdc \
-  FLOW_REPORT=$run/power_down.rpt \
-  openroad -no_init -no_splash -threads 1 -exit "$root/flow/power.tcl" \
-  >"$run/power_down.log" 2>&1 || {
-    cat "$run/power_down.log" >&2
-    echo "flow: the power-down power estimate failed" >&2
-    exit 1
-  }
-power=$(grep -E '^pd_logic_(power_uw|current_ua) = [0-9]+\.[0-9]+$' "$run/power_down.log" || true)
-[[ $(grep -c . <<<"$power") -eq 2 ]] || {
-  echo "flow: no power-down power, see $run/power_down.log" >&2
-  exit 1
-}
-echo "$power"
+FLOW_LIB=$lib FLOW_VDD=1.8 FLOW_REPORT=$run/power_down.rpt \
+  sta_run power.tcl "$run/power_down.log" "the power-down power estimate" \
+  '^pd_logic_(power_uw|current_ua) = [0-9]+\.[0-9]+$' 2
