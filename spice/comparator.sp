@@ -99,7 +99,7 @@ CWPDB pdb VSS 0.5f $ 5 um at 0.1 fF/um
 * 12 uA into IBIAS for about 0.5 us, which moves the OTA's bias and VREF by up to 1 mV. While
 * ASSIST is high an nmos shorts XRB, so pbias reaches IBIAS within tens of nanoseconds. ASSIST is
 * also high in power-down, where both ends sit at VDDA and the switch passes nothing.
-XMBA IBIAS ASSIST pbias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 7 kOhm at 0.5 V, a bin that checks clean; placed last to keep the mismatch draws above
+XMBA IBIAS ASSIST pbias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 kOhm at 0.5 V, its bin checks clean at ss -40 C and ff 125 C; placed last to keep the mismatch draws above
 CWAS ASSIST VSS 8f $ 80 um at 0.1 fF/um from the logic
 
 .ends

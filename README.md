@@ -147,4 +147,4 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 | `make plots` | draws the datasheet's plots from the last whole signoff run |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `bash .ci/run` (a clean build and `make check`) took 38 min 2 s of wall time and 213 CPU minutes on 8 cores in a fresh clone of commit 44326ab with an empty HOME, on 2026-12-24, over the 30 minutes that CI aims at, because dac_weights now converts five times from the reference buffer and runs inside the model and agreement benches and the model's planted fault as well. It gave the figures of the table above, the ngspice analysis time of the dc deck at tt aside (565.0 s there, with every bench running at once), and ended in SIGNOFF OPEN for adc.toml, whose only open items are on `signoff/pending`, and in SIGNOFF PASS for dac.toml. CI prints the pending list: the three power-down rows and the part power_down, which are not built yet, and model_agreement at ss_cold. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 17 min 42 s of wall time and 91 CPU minutes on 8 cores in a fresh clone of commit af81713 with an empty HOME, on 2026-12-24. It gave every figure of the table above again, the ngspice analysis time of the dc deck at tt aside (147.0 s there, with every bench running at once), and ended in SIGNOFF OPEN for adc.toml, whose only open item is on `signoff/pending`, and in SIGNOFF PASS for dac.toml. CI prints the pending list: model_agreement at ss_cold. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
