@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout layout-png plots model-tt model-mismatch model-density check test test-measure test-logic logic signoff pending codes crossings clean
+.PHONY: all setup rtl layout layout-png plots model-tt model-mismatch model-density check test test-measure test-logic logic signoff pending codes weights crossings clean
 
 all: rtl
 
@@ -68,14 +68,15 @@ test: test-measure test-logic
 check: setup
 	$(MAKE) --no-print-directory test
 
-# the converter at typical, with the codes it gave for the six dc inputs
+# the converter at typical, with the codes it gave for the six dc inputs, one run without mismatch
 codes: setup rtl layout
-	$(SIGNOFF) sim signoff/adc.toml dc --corner tt
-	@cat $(BUILD)/signoff/adc.sim.dc/spec/dc/tt/post.log
+	$(SIGNOFF) sim signoff/adc.toml dc --corner tt --samples 0 --out $(BUILD)/codes
+	@cat $(BUILD)/codes/spec/dc/tt/post.log
 
-# each block's shortest bench, the dc deck and the wake deck at the crossings of the ranges, and the
-# wake deck alone where VDDD sits below VDDA, outside ci; a point whose run fails still gets its
-# entry, and the target fails after writing the table
+# each block's shortest bench, the dc deck and the wake deck at the crossings of the ranges, the
+# wake deck alone where VDDD sits below VDDA, and the wake deck at other clocks and with a reset
+# during the wake-up, outside ci; a point whose run fails still gets its entry, and the target
+# fails after writing the table
 CROSSING_POINTS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := sampler comparator_noise buffer_loop startup buffer_ripple vref_kick dac_weights dc wake
 SPLIT_POINT := ff_hot_split_supply
@@ -86,7 +87,11 @@ crossings: setup rtl layout
 	done
 	@$(SIGNOFF) sim crossings/adc.toml wake --corner $(SPLIT_POINT) --samples 0 \
 	  --out $(BUILD)/crossings/$(SPLIT_POINT) > $(BUILD)/crossings-$(SPLIT_POINT).log 2>&1 || true
-	tclsh scripts/crossings.tcl doc/crossings.md $$(git rev-parse --short HEAD) \
+	@$(SIGNOFF) sim signoff/adc.toml wake --corner tt,ss_cold --samples 0 -j 2 \
+	  --out $(BUILD)/crossings/corners > $(BUILD)/crossings-corners.log 2>&1 || true
+	@tclsh scripts/wake_variants.tcl $(BUILD)/crossings/wake_variants.md \
+	  tt $(BUILD)/crossings/corners ss_cold $(BUILD)/crossings/corners || true
+	tclsh scripts/crossings.tcl -append $(BUILD)/crossings/wake_variants.md doc/crossings.md $$(git rev-parse --short HEAD) \
 	  $(foreach point,$(CROSSING_POINTS) $(SPLIT_POINT),$(point) $(BUILD)/crossings/$(point))
 
 # model records too long for ci, on block runs at tt made first; results in doc/
@@ -98,6 +103,11 @@ model-mismatch: model-tt
 model-density: model-tt
 	tclsh scripts/model_sweeps.tcl density $(BUILD)/model-tt/spec/model/tt/model.par \
 	  $(BUILD)/model-density doc/model_density.md $$(git rev-parse --short HEAD)
+
+# integer weights for the logic, fitted to the dac_weights steps at tt
+weights: setup layout
+	$(SIGNOFF) sim signoff/adc.toml dac_weights --corner tt --out $(BUILD)/weights
+	tclsh scripts/fit_weights.tcl $(BUILD)/weights/spec/dac_weights/tt
 
 # the datasheet's plots from the last whole signoff run of adc.toml
 plots:

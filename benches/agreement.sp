@@ -4,18 +4,20 @@ agreement: the converter on transistors at three dc inputs, for comparison with 
 .include $ROOT/benches/full_scale.inc
 
 * clock timing as in the dc deck: a settling conversion, then one conversion an input
-.param period=31.25n trel=60n
+.param period=31.25n tpd0=10n
+.param trel={tpd0 + (wake_clocks - 14)*period}
 .param edge1={trel + period/2}
 .param tend={trel + 66*period}
 
-* inputs as fractions of full scale, each applied 2 ns after the sample edge of the conversion before
+* inputs as fractions of full scale, each applied 12 ns after the sample edge of the conversion before,
+* when the sampling switch has been off for about 10 ns at every corner
 .param d1={-0.72*full_scale} d2={0.11*full_scale} d3={0.83*full_scale}
-.param tin1={edge1 + 4*period + 2n}
+.param tin1={edge1 + 4*period + 12n}
 .param tin2={tin1 + 16*period} tin3={tin2 + 16*period}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vpd pd_src 0 0
+vpd pd_src 0 pwl(0 {vddd} {tpd0} {vddd} {tpd0+1n} 0)
 
 vinp inp_src 0 pwl(0 0.9 {tin1} 0.9 {tin1+1n} {0.9+d1/2} {tin2} {0.9+d1/2} {tin2+1n} {0.9+d2/2}
 + {tin3} {0.9+d2/2} {tin3+1n} {0.9+d3/2})

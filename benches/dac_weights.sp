@@ -18,16 +18,16 @@ xbias vdda 0 0 ibias bias_gen
 xref vdda 0 0 0 ibias refin vref refbuf
 
 * inputs through the bench source
-* each input is set 2 ns after the sample edge of the conversion before
+* each input is set 12 ns after the sample edge of the conversion before, when the switch is off
 .param small={lsb/2} large={0.9*full_scale}
-vinp inp_src 0 pwl(0 {0.9-small/2} {tfirst+4*period+2n} {0.9-small/2} {tfirst+4*period+3n} {0.9+small/2}
-+ {tfirst+20*period+2n} {0.9+small/2} {tfirst+20*period+3n} {0.9-small/2}
-+ {tfirst+36*period+2n} {0.9-small/2} {tfirst+36*period+3n} {0.9+large/2}
-+ {tfirst+52*period+2n} {0.9+large/2} {tfirst+52*period+3n} {0.9-large/2})
-vinn inn_src 0 pwl(0 {0.9+small/2} {tfirst+4*period+2n} {0.9+small/2} {tfirst+4*period+3n} {0.9-small/2}
-+ {tfirst+20*period+2n} {0.9-small/2} {tfirst+20*period+3n} {0.9+small/2}
-+ {tfirst+36*period+2n} {0.9+small/2} {tfirst+36*period+3n} {0.9-large/2}
-+ {tfirst+52*period+2n} {0.9-large/2} {tfirst+52*period+3n} {0.9+large/2})
+vinp inp_src 0 pwl(0 {0.9-small/2} {tfirst+4*period+12n} {0.9-small/2} {tfirst+4*period+13n} {0.9+small/2}
++ {tfirst+20*period+12n} {0.9+small/2} {tfirst+20*period+13n} {0.9-small/2}
++ {tfirst+36*period+12n} {0.9-small/2} {tfirst+36*period+13n} {0.9+large/2}
++ {tfirst+52*period+12n} {0.9+large/2} {tfirst+52*period+13n} {0.9-large/2})
+vinn inn_src 0 pwl(0 {0.9+small/2} {tfirst+4*period+12n} {0.9+small/2} {tfirst+4*period+13n} {0.9-small/2}
++ {tfirst+20*period+12n} {0.9-small/2} {tfirst+20*period+13n} {0.9+small/2}
++ {tfirst+36*period+12n} {0.9+small/2} {tfirst+36*period+13n} {0.9-large/2}
++ {tfirst+52*period+12n} {0.9-large/2} {tfirst+52*period+13n} {0.9+large/2})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 cinp vinp 0 5p

@@ -3,22 +3,25 @@ dc: one settling conversion and six dc inputs across +-90 % of full scale
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/full_scale.inc
 
-* clock timing: reset released at a falling edge, rising edge n after release at trel + period/2 + (n - 1) period
-.param period=31.25n trel=60n
+* clock timing: power-down released at tpd0 and reset at a falling edge after the wake-up,
+* rising edge n after the reset release at trel + period/2 + (n - 1) period
+.param period=31.25n tpd0=10n
+.param trel={tpd0 + (wake_clocks - 14)*period}
 .param edge1={trel + period/2}
 .param tend={trel + 114*period}
 
-* inputs as fractions of full scale, each applied 2 ns after the sample edge of the conversion before
+* inputs as fractions of full scale, each applied 12 ns after the sample edge of the conversion before,
+* when the sampling switch has been off for about 10 ns at every corner
 .param d1={-0.90*full_scale} d2={-0.54*full_scale} d3={-0.18*full_scale}
 .param d4={0.18*full_scale} d5={0.54*full_scale} d6={0.90*full_scale}
-.param tin1={edge1 + 4*period + 2n}
+.param tin1={edge1 + 4*period + 12n}
 .param tin2={tin1 + 16*period} tin3={tin2 + 16*period} tin4={tin3 + 16*period}
 .param tin5={tin4 + 16*period} tin6={tin5 + 16*period}
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vpd pd_src 0 0
+vpd pd_src 0 pwl(0 {vddd} {tpd0} {vddd} {tpd0+1n} 0)
 
 * differential input sources at 0.9 V common mode
 vinp inp_src 0 pwl(0 0.9 {tin1} 0.9 {tin1+1n} {0.9+d1/2} {tin2} {0.9+d1/2} {tin2+1n} {0.9+d2/2}

@@ -3,8 +3,10 @@ ripple: a near-full-scale input, two quiet conversions, then six with a square r
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/full_scale.inc
 
-* clock timing: reset released at a falling edge, rising edge n after release at trel + period/2 + (n - 1) period
-.param period=31.25n trel=60n
+* clock timing: power-down released at tpd0 and reset at a falling edge after the wake-up,
+* rising edge n after the reset release at trel + period/2 + (n - 1) period
+.param period=31.25n tpd0=10n
+.param trel={tpd0 + (wake_clocks - 14)*period}
 .param edge1={trel + period/2}
 .param tend={trel + 146*period}
 
@@ -18,7 +20,7 @@ vdda vdda_dc 0 {vdd}
 vcentre vdda_mid vdda_dc pwl(0 0 {ton} 0 {ton+1n} -0.025)
 vripple vdda vdda_mid pulse(0 0.05 {ton} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 vddd vddd 0 {vddd}
-vpd pd_src 0 0
+vpd pd_src 0 pwl(0 {vddd} {tpd0} {vddd} {tpd0+1n} 0)
 
 * differential input sources at 0.9 V common mode
 vinp inp_src 0 {0.9 + dinput/2}

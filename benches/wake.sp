@@ -3,8 +3,10 @@ wake: a quiet conversion near +90 % of full scale, 2.5 us of power-down with the
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/full_scale.inc
 
-* clock timing: reset released at a falling edge, rising edge n after release at trel + period/2 + (n - 1) period
-.param period=31.25n trel=60n
+* clock timing: power-down released at tpd0 and reset at a falling edge after the wake-up,
+* rising edge n after the reset release at trel + period/2 + (n - 1) period
+.param period=31.25n tpd0=10n
+.param trel={tpd0 + (wake_clocks - 14)*period}
 .param edge1={trel + period/2}
 
 * power-down rises in the last tracking cycle of the third conversion, away from any clock edge,
@@ -18,7 +20,7 @@ wake: a quiet conversion near +90 % of full scale, 2.5 us of power-down with the
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vpd pd_src 0 pwl(0 0 {tpd_rise} 0 {tpd_rise+1n} {vddd} {tpd_fall} {vddd} {tpd_fall+1n} 0)
+vpd pd_src 0 pwl(0 {vddd} {tpd0} {vddd} {tpd0+1n} 0 {tpd_rise} 0 {tpd_rise+1n} {vddd} {tpd_fall} {vddd} {tpd_fall+1n} 0)
 
 * time-step guard, no circuit load
 * d_cosim's Icarus shim cannot back up, and a step rejected just after the logic sees PD ends the

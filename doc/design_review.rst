@@ -163,3 +163,75 @@ Findings 21 to 25 come from a review of the plan for the power-down mode and for
      - medium
      - The drawn comparator's own row finds its systematic offset by bisection to 0.05 mV, with the inputs held floating on about 1.2 pF through a switch that opens before CLKC, at 0.9 V and 0.5 V common mode.
      - Not built: the comparator's own configuration with its planted layout fault.
+
+Findings 26 to 32 come from a review of the converter with power-down, which made a clean-clone CI run, plotted the wake records at every corner and ran the agreement and sampler decks at ss_cold with the input step moved. Findings 33 to 37 come from a review of the planned change to the weights and the wake-up, which ran the model with patched copies of the logic in Icarus and the logic alone through reset and power-down sequences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The agreement row read 5 LSB at ss_cold. The benches stepped each input 1.5 ns after the clock pin crossed mid-supply, while SAMPLE falls 1.55 to 1.68 ns after it and the boosted gate passes 1.0 V 1.74 to 2.14 ns after it, so each conversion at ss_cold took in about 1.2 % of the next input.
+     - high
+     - Every bench input steps 12 ns after the sampling edge. The sampler bench measures the aperture delay from the clock pin to the held value at -90, 0 and +90 % of full scale, and the model samples its pins at that delay.
+     - The agreement bench at every corner (row model_agreement, binding again). The sampler bench's aperture figures, stated in the datasheet.
+   * - 27
+     - The steps as they occur in a conversion do not fit the integer weights: with the LSB from a least-squares fit the steps of weights 256, 128, 96 and 64 sat up to 0.30 LSB off at tt and 0.37 LSB at ff_hot, and SNDR fell to 58.53, 60.05 and 57.47 dB.
+     - medium
+     - The weights of the first two decisions are 385 and 257, fitted to the dac_weights steps at tt (``make weights``).
+     - dac_weights (project row weight_residual, 0.2 LSB at every corner). The model bench (project row sndr_every_corner, 59 dB at every corner).
+   * - 28
+     - The flow's SystemVerilog front end stopped on the kit's clock-gate cell, so the met flow rows stood on the pending list.
+     - medium
+     - The flow reads the logic with its stock Verilog front end.
+     - The flow bench (rows flow_routing, setup_slack_slow, hold_slack_slow, setup_slack_fast and hold_slack_fast).
+   * - 29
+     - d_cosim cannot abandon a time step, and the wake deck guarded only the PD edges. At another clock within range a run stopped 0.45 us after release while the comparator decided on a bias still settling.
+     - medium
+     - WAKE_ROBUST_FIX
+     - The wake deck at 28.8 and 35.2 MHz at tt and ss_cold, once outside CI (``make crossings``, recorded in ``doc/crossings.md``).
+   * - 30
+     - The wake-up count was 83 clocks (2.608 us) while VREF settled within 0.5 mV 0.97, 1.22 and 0.94 us after release, so 1.4 us of the defined wake-up was idle.
+     - medium
+     - WAKE_COUNT_FIX
+     - The wake bench's wake_us (row wake_up_time) and margin_us (project row wake_margin, 0.2 us) at every corner, and at the crossings in ``doc/crossings.md``.
+   * - 31
+     - The bootstrap's largest device voltage was 1.948 V against the 1.95 V of the kit's model range.
+     - low
+     - A 10 fF capacitor on the bootstrap's sample input after its poly resistor, XMVS widened to 1.7 um and XMZP narrowed to 0.5 um, which gives 1.934 V.
+     - The sampler bench at 1.71 and 1.89 V at every corner (project row device_stress), and on the drawn bootstrap once it is drawn.
+   * - 32
+     - A reset during the wake-up shortened it: RST_N low for 40 ns 0.2 us after release at ss_cold loaded the one-slot reset count, and the logic strobed 0.8 us after release with VREF at 420 mV.
+     - medium
+     - A wake-up timer in clocks from the release that RST_N neither clears nor reloads, with ASSIST held for its time and no strobe for a conversion sampled before it ends. The timer is defined only after PD has been high, so the converter powers up with PD high.
+     - ``tests/sar_logic_tb.sv`` and the logic bench (resets before, across and after the release and at random wake-up cycles, checked in clocks from the release). The wake deck with such a reset at ss_cold, once outside CI (``doc/crossings.md``).
+   * - 33
+     - Weights in eighths of an LSB, rounded to the 10-bit code, lost SNDR (58.22, 58.74 and 57.56 dB) and doubled the worst DNL, because rounding a fractional sum adds a second quantization.
+     - high
+     - Integer weights fitted to the steps, no fractional bits.
+     - The model bench at every corner (rows sndr and sndr_every_corner). The model's code-density DNL at tt in the datasheet.
+   * - 34
+     - A residual row in LSB of the steps' sum read 0.29 to 0.31 LSB at ss_cold for weights fitted at tt, because a common gain change counted as residual.
+     - medium
+     - The row's LSB comes from a least-squares fit of that corner's steps to the weights.
+     - dac_weights (project row weight_residual).
+   * - 35
+     - A moving-input agreement against a model fed the generator's sine cannot pass, because each pin lags the generator by about 6 ns, up to 18 LSB at the zero crossings of a -1 dBFS sine. The model's testbench also held its input constant before sampling.
+     - medium
+     - The model's testbench moves its input continuously, and the moving-input comparison feeds the model the pin voltages of the transistor run.
+     - The moving_agreement bench at every corner (project row moving_agreement, 2 LSB).
+   * - 36
+     - A reset cancelled ASSIST, and one held across the release stopped the wake-up from starting: the release synchroniser's clear was RST_N or PD.
+     - medium
+     - RST_N never clears the release synchroniser, the timer or ASSIST.
+     - ``tests/sar_logic_tb.sv`` and the logic bench (RST_N held across the release and pulsed across it).
+   * - 37
+     - Keeping the slot count running through a reset still shortened the wake-up, because the reset re-phases the conversion grid: a 10 ns reset after the fourth edge gave a VALID 37 clocks after release for a conversion sampled 0.75 us after it.
+     - medium
+     - A flag set on each end of sampling while the timer runs blocks that conversion's strobe.
+     - ``tests/sar_logic_tb.sv`` and the logic bench (resets just after each strobe slot, checked in clocks from the release).

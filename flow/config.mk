@@ -6,9 +6,8 @@ export PLATFORM    = sky130hd
 export VERILOG_FILES = $(abspath $(flow_dir)/../rtl/sar_logic.sv)
 export SDC_FILE      = $(flow_dir)sar_logic.sdc
 
-# The stock Verilog front end reads the kit's Liberty cells, the clock gate among them, and
-# maps the release synchroniser and wake counts, which have both a set and a clear, to the
-# kit's set-and-reset flops. The slang front end takes neither.
+# The stock Verilog front end reads the kit's Liberty cells, the clock gate among them. The
+# slang front end does not know the kit's cells.
 
 # corners
 # No view reaches 1.71 V or 125 C. ss at 1.60 V and -40 C is the slowest view at or below the

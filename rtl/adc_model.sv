@@ -29,6 +29,7 @@ module adc_model (
   real    input_offset_v;
   real    sampling_cap_f;
   real    temperature_k;
+  real    aperture_ns;
   integer seed;
 
   logic        sample;
@@ -115,6 +116,7 @@ module adc_model (
       else if (name == "vref_first_v") vref_first_v = value;
       else if (name == "sampling_cap_f") sampling_cap_f = value;
       else if (name == "temperature_k") temperature_k = value;
+      else if (name == "aperture_ns") aperture_ns = value;
       else if (name == "seed") seed = $rtoi(value);
       else if (prefix == "step_p_" && index >= 0 && index <= 10) step_p[index] = value;
       else if (prefix == "step_n_" && index >= 0 && index <= 10) step_n[index] = value;
@@ -123,20 +125,61 @@ module adc_model (
       else $fatal(1, "adc_model: unknown parameter %s", name);
     end
     $fclose(handle);
-    if (found != 54)
-      $fatal(1, "adc_model: %0d parameters in %s, expected 54", found, path);
+    if (found != 55)
+      $fatal(1, "adc_model: %0d parameters in %s, expected 55", found, path);
   end
 
-  // sampler: the top plates track the input and hold it when SAMPLE falls; tracking starts from
-  // the held value of the conversion before, which leaves track_fraction of the difference, and
-  // the held difference reaches the decisions through input_gain and input_offset_v
+  // input pins
+  // The testbench moves the pins in small steps. The value at an instant between two of them is
+  // interpolated, and a pin that holds still for INPUT_WAIT_NS is taken as constant.
+  localparam real INPUT_WAIT_NS = 5.0;
+  real input_changed_ns;
+  initial input_changed_ns = 0.0;
+  always @(VINP or VINN)
+    input_changed_ns = $realtime;
+
+  task automatic pins_now(output real positive, output real negative);
+    real before_ns;
+    real before_p;
+    real before_n;
+    real now_ns;
+    before_ns = input_changed_ns;
+    before_p = VINP;
+    before_n = VINN;
+    now_ns = $realtime;
+    fork
+      begin
+        @(VINP or VINN);
+        #0;
+      end
+      #(INPUT_WAIT_NS);
+    join_any
+    disable fork;
+    if (input_changed_ns > now_ns && now_ns > before_ns) begin
+      positive = before_p + (VINP - before_p) * (now_ns - before_ns) / (input_changed_ns - before_ns);
+      negative = before_n + (VINN - before_n) * (now_ns - before_ns) / (input_changed_ns - before_ns);
+    end else begin
+      positive = before_p;
+      negative = before_n;
+    end
+  endtask
+
+  // sampler
+  // SAMPLE falls on the clock edge here, and the held charge is the pins' value aperture_ns
+  // later, the delay the sampler bench measures from the clock pin. Tracking starts from the
+  // held value of the conversion before, which leaves track_fraction of the difference, and the
+  // held difference reaches the decisions through input_gain and input_offset_v.
   initial sampled_diff = 0.0;
   always @(negedge sample) begin
+    real input_p;
+    real input_n;
     real input_diff;
-    input_diff = VINP - VINN;
+    #(aperture_ns);
+    pins_now(input_p, input_n);
+    input_diff = input_p - input_n;
     sampled_diff = input_diff + (sampled_diff - input_diff) * track_fraction;
     top_diff = input_gain * sampled_diff + input_offset_v + gaussian($sqrt(2.0 * BOLTZMANN * temperature_k / sampling_cap_f));
-    top_cm = 0.5 * (VINP + VINN);
+    top_cm = 0.5 * (input_p + input_n);
     on_vref_p = 0.0;
     on_vref_n = 0.0;
     for (int index = 0; index <= 10; index++) begin

@@ -16,52 +16,56 @@ module sar_logic (
   // Wake-up time in clocks, from the first rising CLK edge after PD falls to
   // the edge that raises VALID. It must be 3 more than a multiple of 16: two
   // synchroniser clocks, then cycle 1 of a conversion.
-  localparam int WAKE_CLOCKS = 83;
+  localparam int WAKE_CLOCKS = 51;
 
-  // ASSIST stays high for this many clocks after the same first edge (at least 2)
+  // ASSIST stays high for this many clocks after the same first edge
   localparam int ASSIST_CLOCKS = 32;
 
-  // strobe slots to skip, one in cycle 1 of every conversion
-  // The slot of the first conversion has no result yet.
-  localparam int RESET_SLOTS = 1;
-  localparam int WAKE_SLOTS = (WAKE_CLOCKS - 3) / 16;
+  // correction weights of decisions 1 to 12
+  // make weights fits them to the dac_weights steps at tt. The datasheet names the run.
+  localparam logic [12 * 11 - 1:0] WEIGHTS = {11'd385, 11'd257, 11'd128, 11'd96, 11'd64, 11'd32,
+                                              11'd32, 11'd16, 11'd8, 11'd4, 11'd2, 11'd1};
+
+  // The wake timer counts from the first gated edge, two clocks after the
+  // first edge that follows the release. It reads zero on the edge that ends
+  // sampling for the code of the first VALID, 13 clocks before that VALID.
+  localparam int TIMER_START = WAKE_CLOCKS - 15;
+  localparam int ASSIST_END = TIMER_START + 2 - ASSIST_CLOCKS;
+
+  if (WAKE_CLOCKS % 16 != 3 || WAKE_CLOCKS < 19)
+    $error("WAKE_CLOCKS must be 3 more than a multiple of 16, and at least 19");
+  if (ASSIST_CLOCKS < 2 || ASSIST_END < 0)
+    $error("ASSIST_CLOCKS must lie from 2 to WAKE_CLOCKS - 13");
 
   logic        power_down_meta;
   logic        asleep;
   logic        hold_n;
-  logic        sync_clear_n;
-  logic        count_clear_n;
   logic        gated_clock;
   logic        comparator_clock;
   logic [3:0]  cycle;
   logic [3:0]  cycle_next;
   logic        window;
-  logic        slot;
+  logic        strobe;
+  logic        sampled_early;
   logic [12:1] decision;
-  logic [9:0]  weighted;
+  logic [10:0] weighted;
+  logic [9:0]  corrected;
 
-  logic [$clog2(WAKE_SLOTS + 1) - 1:0] skip;
-  logic [$clog2(ASSIST_CLOCKS) - 1:0]  assist_left;
+  logic [$clog2(TIMER_START + 1) - 1:0] wake_left;
 
   // release synchroniser
-  // PD sets both flops at once, and RST_N clears them only while PD is low,
-  // so a reset never ends a power-down. Their clock is never gated. Set and
-  // clear are never active together here or in the counts below, so Icarus
-  // and the kit's set-and-reset flops agree on every order of events.
-  always_ff @(posedge CLK or posedge PD or negedge sync_clear_n)
+  // PD sets both flops at once and RST_N never clears them, because a reset
+  // must neither end a power-down nor cut a wake-up short. Their clock is
+  // never gated.
+  always_ff @(posedge CLK or posedge PD)
     if (PD) begin
       power_down_meta <= 1'b1;
       asleep          <= 1'b1;
-    end else if (!sync_clear_n) begin
-      power_down_meta <= 1'b0;
-      asleep          <= 1'b0;
     end else begin
       power_down_meta <= 1'b0;
       asleep          <= power_down_meta;
     end
 
-  assign sync_clear_n = RST_N | PD;
-  assign count_clear_n = RST_N | asleep;
   assign hold_n = RST_N & ~asleep;
 
   // clock gate
@@ -70,6 +74,20 @@ module sar_logic (
     .GATE (~asleep),
     .GCLK (gated_clock)
   );
+
+  // wake timer and reference assist
+  // Only power-down loads them, and they count on the gated clock whatever
+  // RST_N does. Until PD has been high once they are undefined, so the
+  // converter must power up with PD high.
+  always_ff @(posedge gated_clock or posedge asleep)
+    if (asleep) begin
+      wake_left <= TIMER_START;
+      ASSIST    <= 1'b1;
+    end else begin
+      if (wake_left != 0)
+        wake_left <= wake_left - 1'b1;
+      ASSIST <= wake_left > ASSIST_END;
+    end
 
   assign cycle_next = cycle + 4'd1;
 
@@ -128,61 +146,43 @@ module sar_logic (
         end
     end
 
-  // weighted sum
-  assign weighted = (decision[1]  ? 10'd384 : 10'd0)
-                  + (decision[2]  ? 10'd256 : 10'd0)
-                  + (decision[3]  ? 10'd128 : 10'd0)
-                  + (decision[4]  ? 10'd96  : 10'd0)
-                  + (decision[5]  ? 10'd64  : 10'd0)
-                  + (decision[6]  ? 10'd32  : 10'd0)
-                  + (decision[7]  ? 10'd32  : 10'd0)
-                  + (decision[8]  ? 10'd16  : 10'd0)
-                  + (decision[9]  ? 10'd8   : 10'd0)
-                  + (decision[10] ? 10'd4   : 10'd0)
-                  + (decision[11] ? 10'd2   : 10'd0)
-                  + (decision[12] ? 10'd1   : 10'd0);
+  // corrected code
+  // The weights sum to 1025, so the sum less one is saturated at both ends.
+  always_comb begin
+    weighted = '0;
+    for (int j = 1; j <= 12; j++)
+      if (decision[j])
+        weighted += WEIGHTS[11 * (12 - j) +: 11];
+  end
 
-  assign slot = cycle_next == 4'd1;
+  assign corrected = weighted == 0    ? 10'd0
+                   : weighted > 1024 ? 10'd1023
+                   : 10'(weighted - 11'd1);
 
-  // skipped strobes
-  // Power-down loads the longer count and holds it through a reset, which
-  // loads the shorter one only while the logic is awake.
-  always_ff @(posedge gated_clock or posedge asleep or negedge count_clear_n)
-    if (asleep)
-      skip <= WAKE_SLOTS;
-    else if (!count_clear_n)
-      skip <= RESET_SLOTS;
-    else if (slot && skip != 0)
-      skip <= skip - 1'b1;
+  // early sampling flag
+  // It is set on the edge that ends sampling while the wake timer runs, and
+  // in reset and power-down, which also drops the first slot after either
+  // because no conversion has yet sampled.
+  always_ff @(posedge gated_clock or negedge hold_n)
+    if (!hold_n)
+      sampled_early <= 1'b1;
+    else if (cycle_next == 4'd4)
+      sampled_early <= wake_left != 0;
+
+  assign strobe = cycle_next == 4'd1 && !sampled_early;
 
   // strobe
   always_ff @(posedge gated_clock or negedge hold_n)
     if (!hold_n)
       VALID <= 1'b0;
     else
-      VALID <= slot && skip == 0;
+      VALID <= strobe;
 
   // code output, kept through power-down
   always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N)
       CODE <= '0;
-    else if (slot && skip == 0)
-      CODE <= weighted;
-
-  // reference wake assist
-  // The count runs from the first gated edge, two clocks after the first edge
-  // that follows the release, and ASSIST falls as it reaches zero, which is
-  // ASSIST_CLOCKS clocks after that first edge.
-  always_ff @(posedge gated_clock or posedge asleep or negedge count_clear_n)
-    if (asleep) begin
-      assist_left <= ASSIST_CLOCKS - 1;
-      ASSIST      <= 1'b1;
-    end else if (!count_clear_n) begin
-      assist_left <= '0;
-      ASSIST      <= 1'b0;
-    end else if (assist_left != 0) begin
-      assist_left <= assist_left - 1'b1;
-      ASSIST      <= assist_left != 1;
-    end
+    else if (strobe)
+      CODE <= corrected;
 
 endmodule

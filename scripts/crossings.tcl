@@ -1,11 +1,16 @@
 #!/usr/bin/env tclsh
 # writes doc/crossings.md from the spec tables of make crossings, one run folder a point
-# usage: crossings.tcl OUTPUT COMMIT POINT FOLDER [POINT FOLDER ...]
+# usage: crossings.tcl [-append SECTION] OUTPUT COMMIT POINT FOLDER [POINT FOLDER ...]
 
+set section {}
+if {[lindex $argv 0] eq "-append"} {
+    set section [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 lassign $argv output commit
 set points [lrange $argv 2 end]
 if {$output eq {} || $commit eq {} || [llength $points] == 0 || [llength $points] % 2} {
-    puts stderr "usage: crossings.tcl OUTPUT COMMIT POINT FOLDER \[POINT FOLDER ...\]"
+    puts stderr "usage: crossings.tcl \[-append SECTION\] OUTPUT COMMIT POINT FOLDER \[POINT FOLDER ...\]"
     exit 2
 }
 
@@ -59,6 +64,17 @@ foreach {point folder} $points {
         if {[string match missed* $status] || [string match *fail* $status] || [string match not* $status]} {
             incr failed
         }
+    }
+}
+
+if {$section ne {}} {
+    if {![file readable $section]} {
+        lappend lines "" "The section $section was not written: its runs failed."
+        incr failed
+    } else {
+        set handle [open $section r]
+        lappend lines "" [string trim [read $handle]]
+        close $handle
     }
 }
 

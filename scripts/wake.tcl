@@ -16,6 +16,7 @@ if {[catch {
 puts "wake codes: quiet [dict get $figures quiet_code], first valid after release [dict get $figures first_code]"
 puts [format "wake_us = %.3f" [dict get $figures wake_us]]
 puts [format "settle_us = %.3f" [dict get $figures settle_us]]
+puts [format "margin_us = %.3f" [dict get $figures margin_us]]
 puts [format "vref_error_mv = %.3f" [dict get $figures vref_error_mv]]
 puts [format "code_error_lsb = %d" [dict get $figures code_error_lsb]]
 puts [format "analysis_time_s = %.1f" $seconds]

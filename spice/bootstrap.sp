@@ -3,9 +3,11 @@
 .subckt bootstrap VDDA VSS SAMPLE VIN TOP X
 
 * sample input
-* The sample edge reaches the gates through a short poly resistor. A bare buffer edge kicks
-* sampleb, z and p up to 80 mV past the rails through the gate overlaps, over the 1.95 V rating.
+* The sample edge reaches the gates through a short poly resistor and a small capacitor. A bare
+* buffer edge kicks sampleb, z and p up to 80 mV past the rails through the gate overlaps, over
+* the 1.95 V rating.
 XRSI SAMPLE SI VSS sky130_fd_pr__res_high_po_0p35 l=2 $ about 2 kOhm, longer lets q and z lift si past the rail
+XCSI SI VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ about 10 fF, without it the rise of q lifts si 60 mV past the rail at ff_hot
 
 * sample inverter
 XMIP SAMPLEB SI VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,10 +29,10 @@ XMPG G Z P P sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVQ Q G VIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Q is also tied to the input from the sample level, before the gate is up. Without it q floats
 * while p charges the gate, and falls to -0.5 V with z behind it.
-XMVS Q SI VIN VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ wider lifts q and p at the start of the boost
+XMVS Q SI VIN VSS sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ narrower lets q and z dip further below ground on the softened edge, wider lifts q and p at the start of the boost
 * z follows q during tracking, so the p-to-gate switch sees only vdda across its oxide
 XMZQ Z SI Q VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: z falls before xmvs lifts q
-XMZP Z SI VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZP Z SI VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so z rises later at the hold edge and the gate follows p further down before xmpg opens
 
 * gate discharge, cascoded so no device sees the boosted gate across it
 * Gd is held at vdda while tracking and falls on its own capacitor at the hold edge, so the gate

@@ -5,17 +5,20 @@ module sar_logic_tb;
   localparam real HALF_PERIOD = 15.625;
   localparam int  CONVERSIONS = 12;
   localparam int  POWER_DOWNS = 40;
+  localparam int  WAKE_RESETS = 40;
 
-  // first strobe after a power-down: that of the fifth conversion, counted in
-  // edges from the one that starts the first conversion
-  localparam int  WAKE_FIRST_STROBE = 18 + 16 * 4;
-  localparam int  WAKE_CLOCKS = WAKE_FIRST_STROBE + 1;
+  // Wake-up clocks are counted from the first rising edge after PD falls,
+  // which is clock 0. The first VALID after a plain release comes on clock
+  // WAKE_CLOCKS, and only conversions that end sampling on clock TIMER_END or
+  // later may be strobed.
+  localparam int  WAKE_CLOCKS = 51;
   localparam int  WAKE_LIMIT = 95;
+  localparam int  TIMER_END = WAKE_CLOCKS - 13;
 
   logic        clk = 1'b0;
   logic        clock_running = 1'b1;
   logic        rst_n;
-  logic        pd = 1'b0;
+  logic        pd;
   logic        cmp_p = 1'b0;
   logic        cmp_n = 1'b1;
   wire         sample;
@@ -39,25 +42,27 @@ module sar_logic_tb;
   // decision patterns, d1 leftmost
   logic [1:12] pattern [CONVERSIONS];
   initial begin
-    pattern[0]  = 12'b1100_1001_0000;  // 720
+    pattern[0]  = 12'b1100_1001_0000;  // 721
     pattern[1]  = 12'b1010_0000_0000;  // 512
     pattern[2]  = 12'b0110_1011_1111;  // 511
-    pattern[3]  = 12'b1111_1111_1111;  // 1023
-    pattern[4]  = 12'b0000_0000_0000;  // 0
+    pattern[3]  = 12'b1111_1111_1111;  // 1025 less one, saturated to 1023
+    pattern[4]  = 12'b0000_0000_0000;  // saturated to 0
     pattern[5]  = 12'b1001_0110_1101;  // interrupted by reset
     pattern[6]  = 12'b1100_1001_0000;
     pattern[7]  = 12'b1010_0000_0000;
     pattern[8]  = 12'b0101_1010_0101;
-    pattern[9]  = 12'b1100_1001_0000;
+    pattern[9]  = 12'b1111_1111_1110;  // 1023
     pattern[10] = 12'b1100_1001_0000;
-    pattern[11] = 12'b1100_1001_0000;
+    pattern[11] = 12'b0000_0000_0001;  // 0
   end
 
   function automatic int code_of(logic [1:12] d);
-    int weight [1:12] = '{384, 256, 128, 96, 64, 32, 32, 16, 8, 4, 2, 1};
-    code_of = 0;
+    int weight [1:12] = '{385, 257, 128, 96, 64, 32, 32, 16, 8, 4, 2, 1};
+    code_of = -1;
     for (int j = 1; j <= 12; j++)
       if (d[j]) code_of += weight[j];
+    if (code_of < 0) code_of = 0;
+    if (code_of > 1023) code_of = 1023;
   endfunction
 
   function automatic logic [1:12] pattern_of(int conversion);
@@ -96,64 +101,49 @@ module sar_logic_tb;
   end
 
   // expected state
-  // edges counts rising CLK edges from the one that starts the first
-  // conversion, cycle = (edges - 1) mod 16. After a power-down the logic stays
-  // held for two synchroniser clocks, and the gate stays shut until the
-  // falling edge after them.
-  int        edges = 0;
-  int        latency = 0;
-  int        first_strobe = 18;
-  bit        held = 1'b0;
-  bit        gate_shut = 1'b0;
-  bit        assist_expected = 1'b0;
-  int        since_release = 0;
+  // wake_clock counts rising edges from the first after PD falls (clock 0),
+  // whatever RST_N does. The synchroniser holds the logic until clock 1 and
+  // the gate stays shut until the falling edge after it. edges counts rising
+  // edges from the one that starts the first conversion after a reset or a
+  // release, cycle = (edges - 1) mod 16. A conversion that ends sampling
+  // before TIMER_END is never strobed, nor is the first slot after a reset or
+  // a release.
+  int         wake_clock = -1;
+  int         edges = 0;
+  bit         held = 1'b0;
+  bit         gate_shut = 1'b0;
+  bit         assist_expected = 1'b0;
+  bit         early = 1'b1;
   logic [9:0] code_held = '0;
 
   always @(posedge pd) begin
     held = 1'b1;
     gate_shut = 1'b1;
-    latency = 2;
     edges = 0;
-    first_strobe = WAKE_FIRST_STROBE;
+    early = 1'b1;
     assist_expected = 1'b1;
-    since_release = 0;
-    code_held = rst_n ? code : '0;
+    wake_clock = -1;
+    code_held = rst_n === 1'b1 ? code : '0;
   end
 
   always @(negedge rst_n) begin
     code_held = '0;
-    if (!pd) begin
-      held = 1'b0;
-      latency = 0;
-      edges = 0;
-      first_strobe = 18;
-      assist_expected = 1'b0;
-    end
+    edges = 0;
+    early = 1'b1;
   end
 
-  // a release during reset leaves a plain reset
-  always @(negedge pd)
-    if (!rst_n) begin
-      held = 1'b0;
-      latency = 0;
-      edges = 0;
-      first_strobe = 18;
-      assist_expected = 1'b0;
-    end
-
   always @(posedge clk)
-    if (rst_n === 1'b1 && pd === 1'b0) begin
-      if (assist_expected) begin
-        if (since_release == dut.ASSIST_CLOCKS)
-          assist_expected = 1'b0;
-        since_release++;
-      end
-      if (latency > 0) begin
-        latency--;
-        if (latency == 0)
-          held = 1'b0;
-      end else
+    if (pd === 1'b0) begin
+      wake_clock++;
+      if (assist_expected && wake_clock == dut.ASSIST_CLOCKS)
+        assist_expected = 1'b0;
+      if (!held && rst_n === 1'b1) begin
         edges++;
+        if (edges % 16 == 5)
+          early = wake_clock < TIMER_END;
+      end
+      if (wake_clock == 1)
+        held = 1'b0;
     end
 
   always @(negedge clk)
@@ -173,6 +163,7 @@ module sar_logic_tb;
   int clkc_pulses = 0;
   int clkc_count_errors = 0;
   int valid_errors = 0;
+  int wake_errors = 0;
   int valid_strobes = 0;
   int code_errors = 0;
   int samples = 0;
@@ -188,6 +179,12 @@ module sar_logic_tb;
 
   always @(posedge clkc)
     clkc_pulses++;
+
+  // A stuck sequence ends the run instead of hanging it.
+  int clock_count = 0;
+  always @(posedge clk)
+    if (++clock_count > 40000)
+      $fatal(1, "sar_logic testbench still running after %0d clocks", clock_count);
 
   // Every flop but the synchroniser is clocked from dut.gated_clock, so its
   // rising edges are watched in place of each flop's clock pin.
@@ -247,8 +244,9 @@ module sar_logic_tb;
             note(clkc_count_errors, $sformatf("%0d CLKC pulses", clkc_pulses));
           clkc_pulses = 0;
         end
-        if (valid !== (edges >= first_strobe && cycle == 1))
-          note(valid_errors, $sformatf("VALID %b after edge %0d", valid, edges));
+        if (valid !== (cycle == 1 && !early))
+          note(valid_errors, $sformatf("VALID %b after edge %0d, clock %0d of the wake-up",
+                                       valid, edges, wake_clock));
       end
     end
   endtask
@@ -256,6 +254,20 @@ module sar_logic_tb;
   always @(clk) #1 check_state();
   always @(pd) #1 check_state();
   always @(rst_n) #1 check_state();
+
+  // wake-up rule, kept apart from the state model
+  // The end of sampling of the conversion that a strobe carries is the last
+  // fall of SAMPLE before it.
+  int sampled_on = -1;
+  always @(negedge sample)
+    sampled_on = wake_clock;
+
+  always @(posedge clk) begin
+    #1;
+    if (valid === 1'b1 && (wake_clock < WAKE_CLOCKS || sampled_on < TIMER_END))
+      note(wake_errors, $sformatf("VALID on clock %0d of the wake-up, sampled on clock %0d",
+                                  wake_clock, sampled_on));
+  end
 
   // strobed codes
   always @(posedge clk) begin
@@ -273,9 +285,17 @@ module sar_logic_tb;
     #1;
   endtask
 
+  task automatic next_strobe();
+    int waited = 0;
+    do begin
+      @(posedge clk);
+      #1;
+      waited++;
+    end while (valid !== 1'b1 && waited < 4 * WAKE_CLOCKS);
+  endtask
+
   task automatic expect_code(input int value, input string what);
-    @(posedge valid);
-    #1;
+    next_strobe();
     check(code === value, $sformatf("%s: CODE %0d, expected %0d", what, code, value));
   endtask
 
@@ -284,7 +304,7 @@ module sar_logic_tb;
   task automatic wake_count(output int clocks, output int strobed);
     @(posedge clk);
     clocks = 0;
-    while (valid !== 1'b1) begin
+    while (valid !== 1'b1 && clocks < 4 * WAKE_CLOCKS) begin
       @(posedge clk);
       clocks++;
       #1;
@@ -296,7 +316,7 @@ module sar_logic_tb;
   task automatic assist_count(output int clocks);
     @(posedge clk);
     clocks = 0;
-    while (assist === 1'b1) begin
+    while (assist === 1'b1 && clocks < 4 * WAKE_CLOCKS) begin
       @(posedge clk);
       clocks++;
       #1;
@@ -315,6 +335,91 @@ module sar_logic_tb;
     #(2 + natural(27));
   endtask
 
+  // until the given time after the rising edge of a wake-up clock
+  task automatic after_clock(input int clock, input int delay);
+    do begin
+      @(posedge clk);
+      #1;
+    end while (wake_clock < clock);
+    #(delay - 1);
+  endtask
+
+  // first VALID after a reset released after the given wake-up clock, from
+  // the first conversion that ends sampling on TIMER_END or later
+  function automatic int first_strobe_after(input int released);
+    int start;
+    int strobe;
+    start = released + 1 < 2 ? 2 : released + 1;
+    strobe = start + 17;
+    while (strobe - 13 < TIMER_END)
+      strobe += 16;
+    return strobe;
+  endfunction
+
+  // a power-down, then a reset pulse that falls and rises after the given
+  // wake-up clocks (-1 places an edge in the power-down before the release)
+  int wake_resets_checked = 0;
+  int across_releases [9] = '{0, 1, 2, 3, 20, TIMER_END - 6, TIMER_END - 5, WAKE_CLOCKS - 1,
+                              WAKE_CLOCKS + 8};
+  task automatic wake_with_reset(input int fall, input int rise, input string what);
+    int valid_clock;
+    int assist_clock;
+    int expected;
+
+    wait_edges(3 + natural(20));
+    #(1 + natural(28)) pd = 1'b1;
+    if (fall < 0) begin
+      at_random_phase();
+      rst_n = 1'b0;
+    end
+    if (rise < 0) begin
+      at_random_phase();
+      rst_n = 1'b1;
+    end
+    repeat (2) @(negedge clk);
+    #(2 + natural(12)) pd = 1'b0;
+
+    valid_clock = -1;
+    assist_clock = -1;
+    fork
+      begin
+        if (rise >= 0 && rise == fall) begin
+          after_clock(fall, 3);
+          rst_n = 1'b0;
+          #10 rst_n = 1'b1;
+        end else begin
+          if (fall >= 0) begin
+            after_clock(fall, 2 + natural(28));
+            rst_n = 1'b0;
+          end
+          if (rise >= 0) begin
+            after_clock(rise, 2 + natural(28));
+            rst_n = 1'b1;
+          end
+        end
+      end
+      while (valid_clock < 0 && wake_clock < 4 * WAKE_CLOCKS) begin
+        @(posedge clk);
+        #1;
+        if (assist !== 1'b1 && assist_clock < 0)
+          assist_clock = wake_clock;
+        if (valid === 1'b1)
+          valid_clock = wake_clock;
+      end
+    join
+
+    expected = first_strobe_after(rise);
+    check(valid_clock == expected && valid_clock >= WAKE_CLOCKS,
+          $sformatf("%s: first VALID on clock %0d, expected %0d", what, valid_clock, expected));
+    check(assist_clock == dut.ASSIST_CLOCKS,
+          $sformatf("%s: ASSIST fell on clock %0d", what, assist_clock));
+    wait_edges(15);
+    check(valid === 1'b0, $sformatf("%s: no VALID between strobes", what));
+    wait_edges(1);
+    check(valid === 1'b1, $sformatf("%s: next VALID 16 clocks later", what));
+    wake_resets_checked++;
+  endtask
+
   int strobes_before;
   int edge_of_valid;
   int clocks;
@@ -327,28 +432,40 @@ module sar_logic_tb;
   int early_power_downs = 0;
 
   initial begin
+    int fall;
+    int rise;
+
     $timeformat(-9, 3, " ns", 0);
-    #1 rst_n = 1'b0;
+
+    // power-up in power-down and reset, released with RST_N low across it
     #1;
-    check(outputs === '0, "outputs cleared by asynchronous reset");
+    pd = 1'b1;
+    rst_n = 1'b0;
+    #1;
+    check(outputs === 36'h200000000, "power-up in power-down and reset: only ASSIST high");
     repeat (3) @(negedge clk);
+    #5 pd = 1'b0;
+    assist_count(clocks);
+    check(clocks == dut.ASSIST_CLOCKS,
+          $sformatf("ASSIST high for %0d clocks after the first edge in reset", clocks));
+    wait (wake_clock == WAKE_CLOCKS + 5);
+    @(negedge clk);
     #5 rst_n = 1'b1;
 
-    // first conversion after release
-    @(posedge valid);
-    #1;
+    // first conversion after reset
+    next_strobe();
     check(edges == 18, $sformatf("first VALID after edge %0d, expected 18", edges));
-    check(code === 720, $sformatf("decisions 1,1,0,0,1,0,0,1,0,0,0,0: CODE %0d", code));
+    check(code === 721, $sformatf("decisions 1,1,0,0,1,0,0,1,0,0,0,0: CODE %0d", code));
     edge_of_valid = edges;
     wait_edges(1);
     check(!valid, "VALID one clock wide");
 
-    // mid-scale and extremes
+    // mid-scale and saturation
     expect_code(512, "mid-scale 1,0,1,0,0,0,0,0,0,0,0,0");
     check(edges - edge_of_valid == 16, $sformatf("VALID period %0d", edges - edge_of_valid));
     expect_code(511, "mid-scale 0,1,1,0,1,0,1,1,1,1,1,1");
-    expect_code(1023, "all ones");
-    expect_code(0, "all zeros");
+    expect_code(1023, "all ones, saturated");
+    expect_code(0, "all zeros, saturated");
 
     // reset in cycle 9 of the sixth conversion, during the low half
     wait (conversion == 5);
@@ -367,11 +484,12 @@ module sar_logic_tb;
     check(valid_strobes == strobes_before && code === 0,
           "no code strobed in the conversion after reset");
     wait_edges(1);
-    check(valid && code === 720,
+    check(valid && code === 721,
           $sformatf("first code after reset on edge 18: VALID %b CODE %0d", valid, code));
 
     expect_code(512, "mid-scale after reset");
     expect_code(code_of(pattern[8]), "pattern 0,1,0,1,1,0,1,0,0,1,0,1");
+    expect_code(1023, "all ones but the last, 1024 less one");
 
     // power-down in cycle 9, during the low half
     wait (conversion % CONVERSIONS == 10);
@@ -403,7 +521,7 @@ module sar_logic_tb;
     check(clocks == WAKE_CLOCKS && dut.WAKE_CLOCKS == WAKE_CLOCKS && clocks <= WAKE_LIMIT,
           $sformatf("first VALID %0d clocks after the first edge, expected %0d as stated", clocks,
                     WAKE_CLOCKS));
-    check(strobed == held_conversion + 5 && code === code_of(pattern_of(strobed)),
+    check(strobed == held_conversion + (WAKE_CLOCKS - 3) / 16 && code === code_of(pattern_of(strobed)),
           $sformatf("first code after wake-up from conversion %0d, CODE %0d", strobed, code));
     $display("wake-up: %0d clocks, %.3f us at 32 MHz", clocks, clocks * 2.0 * HALF_PERIOD / 1000.0);
 
@@ -466,24 +584,50 @@ module sar_logic_tb;
         wakes_checked++;
       end
     end
+
+    // reset held from before the release to a clock of the wake-up
+    // A release on clock TIMER_END - 5 or later leaves the first conversion
+    // sampled in time, one clock earlier leaves it early.
+    foreach (across_releases[i])
+      wake_with_reset(-1, across_releases[i], "reset across the release");
+
+    // reset pulses that straddle the release or fall in power-down
+    wake_with_reset(-1, -1, "reset pulse in power-down");
+    wake_with_reset(0, 0, "10 ns reset after the first edge");
+    wake_with_reset(0, 1, "reset from the first to the second edge");
+    wake_with_reset(1, 1, "10 ns reset after the second edge");
+
+    // resets just after each strobe slot of the wake-up
+    for (int slot = 3; slot < WAKE_CLOCKS; slot += 16)
+      wake_with_reset(slot, slot, $sformatf("10 ns reset after the slot on clock %0d", slot));
+
+    // resets at random cycles of the wake-up
+    for (int i = 0; i < WAKE_RESETS; i++) begin
+      fall = natural(WAKE_CLOCKS + 1) - 1;
+      rise = fall + natural(24);
+      wake_with_reset(fall, rise, $sformatf("random reset %0d, clocks %0d to %0d", i, fall, rise));
+    end
     wait_edges(40);
 
     check(mid_conversion >= POWER_DOWNS / 2,
           $sformatf("%0d of %0d power-downs in mid-conversion", mid_conversion, POWER_DOWNS));
     $display("power-downs: %0d at random (%0d in mid-conversion, %0d during wake-up), %0d with CLK stopped, %0d wake-ups counted",
              POWER_DOWNS, mid_conversion, early_power_downs, stopped_clock, wakes_checked);
+    $display("resets during the wake-up: %0d", wake_resets_checked);
 
     check(unknown_errors == 0, $sformatf("no X or Z on %0d output samples", samples));
     check(reset_errors == 0, "outputs held in reset");
     check(held_errors == 0, $sformatf("outputs held in power-down on %0d samples", held_samples));
     check(code_hold_errors == 0, "CODE kept in power-down and cleared in reset");
-    check(assist_errors == 0, "ASSIST in power-down and for its count after release only");
+    check(assist_errors == 0, "ASSIST from PD to its count after release, whatever RST_N does");
     check(gated_edge_errors == 0, "no gated clock edge in power-down");
     check(dn_errors == 0, "no DN bit set in reset or before its decision");
     check(sample_errors == 0, "SAMPLE high in cycles 0 to 3 only");
     check(clkc_errors == 0, "CLKC is ~CLK in cycles 4 to 15 and low elsewhere");
     check(clkc_count_errors == 0, "12 CLKC pulses a conversion");
-    check(valid_errors == 0, "VALID after edges 18 + 16 k only after reset, 82 + 16 k after power-down");
+    check(valid_errors == 0, "VALID in cycle 1 only, and never for the first slot or an early conversion");
+    check(wake_errors == 0, $sformatf("no VALID before clock %0d of a wake-up or for a conversion sampled before clock %0d",
+                                      WAKE_CLOCKS, TIMER_END));
     check(code_errors == 0, $sformatf("every one of %0d strobed codes correct", valid_strobes));
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -45,6 +45,7 @@ proc model::parameters {path} {
     dict set values input_gain [lindex $gain 0]
     dict set values input_offset_v [lindex $gain 1]
     dict set values sampling_cap_f $sampling_cap
+    dict set values aperture_ns [blockruns::figure $sampler aperture_0_ns]
     dict set values temperature_k [expr {[blockruns::environment SIGNOFF_TEMP] + 273.15}]
     dict set values seed 1
 

@@ -106,6 +106,7 @@ proc wake::figures {rows conditions bound} {
     return [dict create quiet_code $quiet first_code $first \
         wake_us [expr {1e6 * ($first_rise - $release)}] \
         settle_us [expr {1e6 * ($settle - $release)}] \
+        margin_us [expr {1e6 * ([lindex $first_windows 0 0] - $settle)}] \
         vref_error_mv [expr {1000.0 * $vref_error}] \
         code_error_lsb [expr {abs($first - $quiet)}]]
 }

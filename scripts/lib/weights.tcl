@@ -157,3 +157,74 @@ proc weights::figures {steps_p steps_n} {
     return [dict create msb_margin_lsb $margin lsb_excess_lsb $excess \
         lsb_ratio_error_pct $ratio_error full_scale_mv $full_scale msb_share_error_lsb $share]
 }
+
+# least-squares fit of one side's steps to the weights of decisions 1 to 11: a decision's weight
+# is twice its step in LSB, so the fitted LSB is 2 sum(w s) / sum(w w); returns the LSB and the
+# distance of each step from its weight in that LSB
+proc weights::fit {steps weights} {
+    if {[llength $weights] != [llength $steps]} {
+        error "[llength $weights] weights for [llength $steps] steps"
+    }
+    set products 0.0
+    set squares 0.0
+    foreach step $steps weight $weights {
+        set products [expr {$products + 2.0 * $weight * $step}]
+        set squares [expr {$squares + double($weight) * $weight}]
+    }
+    set lsb [expr {$products / $squares}]
+    set distances [lmap step $steps weight $weights {expr {2.0 * $step / $lsb - $weight}}]
+    return [list $lsb $distances]
+}
+
+# largest distance over both sides
+proc weights::residual {steps_p steps_n weights} {
+    set worst 0.0
+    foreach steps [list $steps_p $steps_n] {
+        lassign [fit $steps $weights] lsb distances
+        foreach distance $distances {
+            set worst [expr {max($worst, abs($distance))}]
+        }
+    }
+    return $worst
+}
+
+# integer weights of decisions 1 to 11 with the smallest residual over both sides: each of the
+# first five weights is tried at its binary value and one either side, the rest stay binary
+proc weights::integer_fit {steps_p steps_n} {
+    set binary [lmap step [ideal_steps] {expr {int(round(2 * $step))}}]
+    set candidates [list {}]
+    foreach weight [lrange $binary 0 4] {
+        set next {}
+        foreach head $candidates {
+            foreach offset {-1 0 1} {
+                lappend next [concat $head [expr {$weight + $offset}]]
+            }
+        }
+        set candidates $next
+    }
+    set best {}
+    foreach head $candidates {
+        set weights [concat $head [lrange $binary 5 end]]
+        set residual [residual $steps_p $steps_n $weights]
+        if {$best eq {} || $residual < $least} {
+            set best $weights
+            set least $residual
+        }
+    }
+    return $best
+}
+
+# the logic's correction weights of decisions 1 to 12, read from its WEIGHTS constant
+proc weights::logic_weights {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {WEIGHTS\s*=\s*\{([^;]*)\}\s*;} $text -> body]} {
+        error "$path holds no WEIGHTS constant"
+    }
+    set values [lmap {-> value} [regexp -all -inline {'d([0-9]+)} $body] {set value}]
+    if {[llength $values] != [groups] + 1 || [lindex $values end] != 1} {
+        error "WEIGHTS in $path is not [expr {[groups] + 1}] weights ending in 1: $values"
+    }
+    return [lrange $values 0 end-1]
+}

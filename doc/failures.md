@@ -54,6 +54,10 @@ On the first routed gated logic the CLKC gate (~CLK and the window) had -0.206 n
 
 With clkbuf_16 cells throughout the clock tree the Liberty estimate of the logic in power-down at tt was 69.7 uW (38.7 uA at 1.8 V), of which 65 uW was the tree ahead of the clock gates, which keeps toggling with CLK running. About sixty sinks need no such drive, and the tree is now built from clkbuf_2 and clkbuf_4: 24.5 uW (13.6 uA), with more hold slack at both corners.
 
+### A reset could cut the wake-up short
+
+The first power-down logic cleared its release synchroniser with RST_N, so a reset while PD was released ended ASSIST and the wake-up count at once, and a reset during the count reloaded the one-slot reset count. A wake-up timer that only PD loads, counting on the gated clock, mends both, and a flag set at each end of sampling while the timer runs blocks that conversion's strobe. Such a timer has no defined state until PD has been high, because a power-up with PD low and RST_N low looks to the logic exactly like a reset held across a release. With PD low at power-up ASSIST stayed unknown in Icarus and VALID was unknown at every strobe slot. The converter therefore powers up with PD high, and every whole-converter deck and testbench starts in power-down. A list of weights as a packed-array parameter was refused by Icarus and by the flow's Verilog reader, so the weights are one flat vector.
+
 ## Reference buffer
 
 ### Well diodes broke the operating point
@@ -176,6 +180,8 @@ In the whole run of commit c577720, with every block of this change in, the agre
 
 In both whole-converter runs at ss_cold the last conversion, after which the input no longer changes, agrees within 1 LSB, while the earlier ones read 1 to 2 LSB higher in dc (input steps of 0.26 V to the next conversion) and 4 LSB higher in agreement (steps of 0.52 and 0.60 V), so the next attempt looks at what the input's change during a held conversion does there. A sampler trial that moved the input by 0.47 V 2 ns after the hold edge moved the held top plate by 0.31 to 0.41 % of that step at all three corners, so the switch's feedthrough alone is not peculiar to ss_cold. The row stays on the pending list with 4 LSB. The floating-input offset bench is the one planned for the drawn comparator's own row.
 
+The cause was the benches' input step. The dc, agreement and dac_weights decks started each input step 2 ns after the start of the clock edge that ends tracking, 1.5 ns after the clock pin crosses mid-supply. In the converter SAMPLE falls 1.55, 1.68 and 1.46 ns after that crossing at tt, ss_cold and ff_hot, through the logic's output bridge and buffer, and the boosted gate passes 1.0 V about 0.35 to 0.45 ns later, so the switch was still on while the next input arrived, and at ss_cold each conversion took in about 1.2 % of it. The decks now step their inputs 12 ns after that edge. The sampler bench prints the aperture delay from the clock pin's edge, and the model samples its pins at that delay.
+
 ## MSB group matching of the drawn array
 
 ### M8 step above its share of M12
@@ -225,6 +231,10 @@ XMVS, a switch from q to the input on the sample level, feeds the gate charge fr
 ### Fix: gd held at vdda on its own capacitor
 
 XMGU now holds gd at vdda while tracking and a 20 fF capacitor paces its fall at the hold edge, so the gate first follows p and q down and XMGC then takes over at W = 4 with full drive. In hold XMGD (W = 1) grounds the gate firmly. XMCH at W = 5 holds p at vdda while XMVS lifts q, XMZQ is an lvt device so that z falls before q rises, and a 2 kOhm poly resistor softens the sample edge at the gates. A 4 kOhm resistor let q and z lift the gates' sample node to 1.95 V at ff_hot, so it was halved. The boost capacitor went from 12 x 12 to 14 x 14 um to keep the gate drive above 1.4 V at ff_hot and 1.71 V. At 15 x 15 um the worst device voltage rose by 20 mV with the boost, so it stayed at 14 um. On commit 6747bc2 the largest device voltage is 1.945, 1.946 and 1.946 V at ss_cold, tt and ff_hot (1.89 V), and the least gate drive is 1.428 V at ff_hot and 1.71 V. The margin to 1.95 V is 4 mV.
+
+### Sampler bench closer to the converter, and the margin won back
+
+The sampler bench now drives SAMPLE as the converter does, from the clock pin through the kit buffer, the bridges and a flop that stands for the logic, with every p group on its own buffer. On that bench the unchanged bootstrap read 1.953 V at ss_cold and 1.89 V (XMVQ gate to drain), over the rating. Each of the following was run at 1.71 and 1.89 V at every corner and missed. XMZP at W = 0.5 alone took XMVQ to 1.945 V, but the sample node, with less gate load, rose with q to 1.955 V at ff_hot. XMVS at W = 1.0 let q and z dip below ground at the start of tracking (1.970 V on XMZP) and cut the gate drive to 1.448 V. A 1.5 or 1 kOhm input resistor sharpened the edge that kicks p (1.952 V on XMPG and XMCH at tt). XMCH at W = 7 loaded p with its well (gate drive 1.414 V). A capacitor on the sample node alone slowed the edge, so q and z dipped again (1.951 and 1.963 V). The fix combines a 10 fF capacitor on the sample node with XMVS at W = 1.7 and XMZP at W = 0.5: 1.934 V at tt and 1.89 V, 15 mV under the rating, with the least gate drive 1.432 V at ff_hot and 1.71 V. It moves the aperture delay later by 30 to 80 ps.
 
 ## Power-down and wake
 
