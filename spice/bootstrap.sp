@@ -29,7 +29,7 @@ XMPG G Z P P sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVQ Q G VIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Q is also tied to the input from the sample level, before the gate is up. Without it q floats
 * while p charges the gate, and falls to -0.5 V with z behind it.
-XMVS Q SI VIN VSS sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ narrower lets q and z dip further below ground on the softened edge, wider lifts q and p at the start of the boost
+XMVS Q SI VIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrower lets q and z dip below ground on the slow edge with passives high, wider lifts q and p at the start of the boost
 * z follows q during tracking, so the p-to-gate switch sees only vdda across its oxide
 XMZQ Z SI Q VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: z falls before xmvs lifts q
 XMZP Z SI VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so z rises later at the hold edge and the gate follows p further down before xmpg opens

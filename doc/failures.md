@@ -236,6 +236,10 @@ XMGU now holds gd at vdda while tracking and a 20 fF capacitor paces its fall at
 
 The sampler bench now drives SAMPLE as the converter does, from the clock pin through the kit buffer, the bridges and a flop that stands for the logic, with every p group on its own buffer. On that bench the unchanged bootstrap read 1.953 V at ss_cold and 1.89 V (XMVQ gate to drain), over the rating. Each of the following was run at 1.71 and 1.89 V at every corner and missed. XMZP at W = 0.5 alone took XMVQ to 1.945 V, but the sample node, with less gate load, rose with q to 1.955 V at ff_hot. XMVS at W = 1.0 let q and z dip below ground at the start of tracking (1.970 V on XMZP) and cut the gate drive to 1.448 V. A 1.5 or 1 kOhm input resistor sharpened the edge that kicks p (1.952 V on XMPG and XMCH at tt). XMCH at W = 7 loaded p with its well (gate drive 1.414 V). A capacitor on the sample node alone slowed the edge, so q and z dipped again (1.951 and 1.963 V). The fix combines a 10 fF capacitor on the sample node with XMVS at W = 1.7 and XMZP at W = 0.5: 1.934 V at tt and 1.89 V, 15 mV under the rating, with the least gate drive 1.432 V at ff_hot and 1.71 V. It moves the aperture delay later by 30 to 80 ps.
 
+### Bootstrap over its rating at a crossing
+
+With the sampler bench closer to the converter, the crossing ff_hot_passives_high (ff, 125 C, resistors and capacitors high) read 1.9514 V on XMZP of the N switch at VDDA 1.89 V (make crossings on commit 1ed2c2f), while the three corners stayed within 1.9345 V. The larger poly resistor and MIM capacitor on the sample input slow the edge that starts tracking, so q is left with neither XMQ nor XMVS holding it while p charges the gate, and q and z fall 60 to 80 mV below ground. Run on the sampler deck at the three corners and the three crossings at 1.71 and 1.89 V: a 4 x 4 um capacitor on SAMPLEB (1.9490 V, least gate drive 1.416 V), XMIN at W = 0.6 (1.9480 V, 1.411 V) and a 1.6 kOhm input resistor (1.9503 V) each left under 2 mV. XMVS at W = 2.2 gave 1.9423 V and 1.423 V. The fix is XMVS at W = 2: 1.9391 V at tt and 1.89 V, the worst of the twelve runs, with the least gate drive 1.427 V at ff_hot and 1.71 V.
+
 ## Power-down and wake
 
 ### Start-up slowed at ff_hot by the X1 pull-up
@@ -253,3 +257,7 @@ The first whole-converter wake run at tt (0.4 ns steps) ended with "time reversa
 ### VREF slow after release at ff, 125 C, 1.71 V with passives high
 
 At the crossing ff_hot_passives_high the wake deck read a VREF error of 0.583 mV over the first valid conversion's windows against the project's 0.5 mV, with a settle time of 2.28 us (make crossings on commit 59259c0). A rerun with the buffer's nodes saved showed GATE and G2 settled within 0.7 us of the release, while FB, and VREF with it, crept up by 1 mV over the next 1.5 us. The bias line IBIAS was still 63 mV above its final 0.487 V at 1 us and 8 mV at 2.1 us: the comparator's bias filter caps, held at VDDA in power-down, discharged through the 100 kOhm filter resistor into IBIAS, and the OTA's systematic offset followed its bias current. The fix shorts the filter resistor with an nmos while ASSIST is high, so the caps reach IBIAS within tens of nanoseconds of the release. At the same point the VREF error is now 0.453 mV with a settle time of 1.78 us, and the settle time at tt and ss_cold fell from 0.967 and 1.217 us to 0.749 and 0.717 us (signoff run and make crossings on commit 2775456). A tail of about 0.3 mV is left at that crossing 1.6 us after release, whose cause was not traced.
+
+### Bias line too slow for a 51-clock wake-up
+
+A wake-up of 51 clocks puts the first valid conversion's first integration window about 1.2 us after the release, and the project row wake_margin wants VREF settled 0.2 us before it. On commit 2775456 VREF settled 0.749, 0.717 and 0.936 us after release at tt, ss_cold and ff_hot, and 1.78 us at the crossing ff_hot_passives_high. The comparator's filter capacitors, shorted onto IBIAS by ASSIST, sat on the bias loop's own gate line, and the loop's gain left about a third of its diode's conductance to discharge them, so the line took about 0.4 us at ff_hot and the OTA's offset followed its current. An output diode outside the loop alone, with one unit of sink, took about 1 us to pull the capacitors down and gave 2.217 us at ss_cold. A slew assist sensing IBIAS with a whole-unit pmos stopped short of the operating point and gave 0.87 us at ss_cold. An estimated 10 fF on the PD line stopped the wake deck with "timestep too small", and the estimate is now 8 fF. The fix is the output diode with a slew assist that senses IBIAS with a quarter-unit pmos against 0.2 of a unit, so it pulls the line down only until it nears its operating point: 0.436, 0.717 and 0.248 us at the three corners, and at most 0.780 us at the crossings, at ff_hot_split_supply (signoff run and make crossings on commit 1ed2c2f).
