@@ -193,17 +193,17 @@ Findings 26 to 32 come from a review of the converter with power-down, which mad
    * - 29
      - d_cosim cannot abandon a time step, and the wake deck guarded only the PD edges. At another clock within range a run stopped 0.45 us after release while the comparator decided on a bias still settling.
      - medium
-     - WAKE_ROBUST_FIX
+     - The deck keeps its 0.2 ns step and its guards at the PD edges, and no guard covers the rest of the wake-up. With the bias generator's output diode and slew assist (finding 30) the comparator's bias settles within about 0.25 to 0.72 us of the release, and the deck ran through at both clocks at tt and ss_cold and with a reset during the wake-up at ss_cold.
      - The wake deck at 28.8 and 35.2 MHz at tt and ss_cold, once outside CI (``make crossings``, recorded in ``doc/crossings.md``).
    * - 30
      - The wake-up count was 83 clocks (2.608 us) while VREF settled within 0.5 mV 0.97, 1.22 and 0.94 us after release, so 1.4 us of the defined wake-up was idle.
      - medium
-     - WAKE_COUNT_FIX
+     - A wake-up timer of 51 clocks (1.608 us from a release 14 ns before the first edge). The bias generator's consumers mirror an output diode outside its loop, and a slew assist pulls IBIAS down from VDDA until it nears its operating point, so VREF settles within 0.5 mV 0.44, 0.72 and 0.25 us after release at tt, ss_cold and ff_hot.
      - The wake bench's wake_us (row wake_up_time) and margin_us (project row wake_margin, 0.2 us) at every corner, and at the crossings in ``doc/crossings.md``.
    * - 31
      - The bootstrap's largest device voltage was 1.948 V against the 1.95 V of the kit's model range.
      - low
-     - A 10 fF capacitor on the bootstrap's sample input after its poly resistor, XMVS widened to 1.7 um and XMZP narrowed to 0.5 um, which gives 1.934 V.
+     - A 10 fF capacitor on the bootstrap's sample input after its poly resistor, XMVS widened to 2 um and XMZP narrowed to 0.5 um, which gives 1.939 V at worst over the three corners and the three crossings, at 1.71 and 1.89 V.
      - The sampler bench at 1.71 and 1.89 V at every corner (project row device_stress), and on the drawn bootstrap once it is drawn.
    * - 32
      - A reset during the wake-up shortened it: RST_N low for 40 ns 0.2 us after release at ss_cold loaded the one-slot reset count, and the logic strobed 0.8 us after release with VREF at 420 mV.

@@ -2,7 +2,7 @@
 
 caret-bridge is a 10-bit, 2 MS/s differential SAR ADC on SKY130 (sky130A) for the telemetry path of a power-management chip whose switching drivers share its supply. The input is sampled on the top plates of a bridge capacitor DAC through bootstrapped NMOS switches, and the bottom plates are switched set-and-down from VREF to ground. The DAC uses the equivalent split capacitor: one unit taken from the MSB array reappears in the 4-bit LSB array as its 16-unit equivalent (L16), the LSB dummy shrinks from 30 to 14 units, and the bridge stays an integer 3 units. Every MSB-array decision, the last one included, therefore keeps redundancy, so a supply or reference kick during its settling does not become a wrong code.
 
-A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. The twelve weights (384, 256, 128, 96, 64, 32, 32, 16, 8, 4, 2, 1) are summed by the digital error correction into a 10-bit code. An on-chip buffer derives VREF from a 0.8 V reference input.
+A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. The digital error correction sums the twelve decisions with the weights 385, 257, 128, 96, 64, 32, 32, 16, 8, 4, 2 and 1, less one, into a 10-bit code held to 0 and 1023. The first two weights are fitted to the converter's own steps at tt (`make weights`). An on-chip buffer derives VREF from a 0.8 V reference input.
 
 ```
  VINP --[bootstrap]--+ TOPP, XP                    VREF_IN --[ref_ota]--+--[replica follower]--+ FB
@@ -53,69 +53,70 @@ Every block that is still a schematic carries a capacitance to VSS on each of it
 | dac_switches | each group's control DN from the logic (100 um), each bottom plate to the array's exit (20 um), the VREF trunk along both halves (240 um) |
 | ref_ota | IBIAS from bias_gen, the reference pin route, NBIAS, TAIL, X1, XD, NZ, PD from the logic (100 um) and its inverted pdb |
 | ref_follower | GATE, FB, G2 along the eleven follower copies, VREF to the decoupling and the switch trunk, PD and ASSIST from the logic (100 um each), and the inverted assistb |
-
-bias_gen carries no estimated loads yet. Its nets are short and internal, apart from IBIAS, whose route is loaded in ref_ota.
+| bias_gen | pg, NB, NR, NS, the start-up stack, pulldown, det and boost inside the cell, IBIAS over the output diode and its branch to the comparator's filter (80 um), PD from the logic (80 um) and its inverted pdb |
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` on commit 2775456 (2026-12-24). The dc, ripple, wake, dac_weights, model and agreement benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only, with the estimated wire loads above. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
+The figures below come from `signoff run signoff/adc.toml` on commit 131e78b (2026-12-25), which ended in SIGNOFF PASS. The dc, ripple, wake, dac_weights, model, agreement and moving_agreement benches simulate the extracted DAC array with every other block from its schematic, and signoff marks them "on the schematic" all the same. Every other row simulates schematics only, with the estimated wire loads above. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_tt, function (dc.bad_conversions) | extracted array | 0 | 0 | 0 | 0 |
-| linearity_tt, linearity (dc.inl_lsb) | extracted array | 3 at tt, 4 | 0.81 LSB | 1.70 LSB | 0.89 LSB |
-| gain_error (dc.gain_error_pct) | extracted array | reported | -9.8 % | -8.7 % | -11.1 % |
-| power (dc.power_mw) | extracted array | 1.2 mW at tt | 0.83 mW | | |
+| linearity_tt, linearity (dc.inl_lsb) | extracted array | 3 at tt, 4 | 0.54 LSB | 0.75 LSB | 1.17 LSB |
+| gain_error (dc.gain_error_pct) | extracted array | reported | -10.0 % | -9.0 % | -11.4 % |
+| power (dc.power_mw) | extracted array | 1.2 mW at tt | 0.84 mW | | |
 | supply_ripple (ripple.code_shift_lsb) | extracted array | 3 LSB | 1 LSB | 2 LSB | 1 LSB |
-| comparator_offset (sigma of 30 samples) | schematic | 8 mV (stretch 5) | 4.92 mV | | |
+| comparator_offset (sigma of 30 samples) | schematic | 8 mV (stretch 5) | 4.88 mV | | |
 | buffer_phase_margin | schematic | 55 deg | 89.6 deg | 90.6 deg | 87.5 deg |
-| startup (settle_us) | schematic | 5 us | 2.06 us | 2.43 us | 1.29 us |
+| startup (settle_us) | schematic | 5 us | 1.97 us | 2.39 us | 1.56 us |
 | msb_redundancy (msb_margin_lsb) | extracted array | 0 LSB min | 30.98 LSB | 31.10 LSB | 30.86 LSB |
 | lsb_binary (lsb_excess_lsb) | extracted array | 0.5 LSB | 0.012 LSB | 0.013 LSB | 0.009 LSB |
-| sndr (model.sndr_db, -1 dBFS at 999.3 kHz) | model | 55 dB (58 stretch at tt) | 58.53 dB | 60.05 dB | 57.47 dB |
-| model_agreement (agreement.code_diff_lsb) | model and extracted array | 2 LSB | 2 LSB | 5 LSB (pending) | 1 LSB |
+| sndr, sndr_every_corner (model.sndr_db, -1 dBFS at 999.3 kHz) | model | 55 dB (58 stretch at tt), project 59 dB | 60.18 dB | 59.95 dB | 59.30 dB |
+| model_agreement (agreement.code_diff_lsb) | model and extracted array | 2 LSB | 1 LSB | 1 LSB | 1 LSB |
+| moving_agreement (ten conversions of the model bench's sine) | model and extracted array | 2 LSB | 1 LSB | 1 LSB | 1 LSB |
+| weight_residual (dac_weights.weight_residual_lsb) | extracted array | 0.2 LSB | 0.042 LSB | 0.190 LSB | 0.032 LSB |
 | wake_up (wake.code_error_lsb) | extracted array | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
-| wake_up_time (wake.wake_us) | extracted array | 3 us | 2.608 us | 2.608 us | 2.608 us |
-| power_down_current, power_down_current_all (wake.pd_current_ua) | extracted array | 1 uA at tt, 5 uA | 0.0042 uA | 0.0011 uA | 2.25 uA |
-| wake_vref_error (wake.vref_error_mv) | extracted array | 0.5 mV | 0.110 mV | 0.078 mV | 0.188 mV |
-| wake.settle_us (printed) | extracted array | | 0.749 us | 0.717 us | 0.936 us |
+| wake_up_time (wake.wake_us) | extracted array | 3 us | 1.608 us | 1.608 us | 1.608 us |
+| wake_margin (wake.margin_us) | extracted array | 0.2 us min | 0.781 us | 0.500 us | 0.969 us |
+| power_down_current, power_down_current_all (wake.pd_current_ua) | extracted array | 1 uA at tt, 5 uA | 0.0042 uA | 0.0012 uA | 2.25 uA |
+| wake_vref_error (wake.vref_error_mv) | extracted array | 0.5 mV | 0.111 mV | 0.063 mV | 0.227 mV |
+| wake.settle_us (printed) | extracted array | | 0.436 us | 0.717 us | 0.248 us |
 | logic_bench, logic_reset (logic.failures, logic.unknown_outputs) | model with ideal parameters | 0 | 0, 0 | | |
 | flow_routing (flow.route_violations) | routed logic | 0 | 0 | | |
-| setup and hold slack, slow and fast Liberty, 5 % derate | routed logic | 0 ns min | setup 4.534 / 6.612 ns, hold 0.963 / 0.297 ns | | |
-| flow.pd_logic_current_ua (printed, tt Liberty estimate) | routed logic | | 13.6 uA | | |
-| vref_recovery (dc.vref_error_mv, integration windows) | extracted array | 0.5 mV | 0.17 mV | 0.14 mV | 0.26 mV |
+| setup and hold slack, slow and fast Liberty, 5 % derate | routed logic | 0 ns min | setup 4.497 / 6.599 ns, hold 0.443 / 0.209 ns | | |
+| flow.pd_logic_current_ua (printed, tt Liberty estimate) | routed logic | | 13.8 uA | | |
+| vref_recovery (dc.vref_error_mv, integration windows) | extracted array | 0.5 mV | 0.11 mV | 0.08 mV | 0.18 mV |
 | final_common_mode (dc.final_cm_v) | extracted array | 0.50 V min | 0.528 V | 0.526 V | 0.530 V |
-| mismatch_function, mismatch_linearity (5 samples at tt) | extracted array | 0, 4 LSB | 0, 1.20 LSB worst | | |
-| vref_kick (block bench) | schematic | 0.5 mV | 0.048 mV | 0.031 mV | 0.070 mV |
-| bridge_ratio (lsb_ratio_error_pct) | extracted array | 1 % | -0.11 % | -0.26 % | 0.08 % |
-| gate_drive (sampler) | schematic | 1.4 V | 1.57 V | 1.51 V | 1.59 V |
-| tracking_error (sampler) | schematic | 0.25 LSB | 0.0006 LSB | 0.0002 LSB | 0.052 LSB |
-| device_stress (sampler, at VDDA 1.71 and 1.89 V) | schematic | 1.95 V | 1.861, 1.945 V | 1.867, 1.948 V | 1.945, 1.945 V |
+| mismatch_function, mismatch_linearity (5 samples at tt) | extracted array | 0, 4 LSB | 0, 0.92 LSB worst | | |
+| vref_kick (block bench) | schematic | 0.5 mV | 0.027 mV | 0.017 mV | 0.035 mV |
+| bridge_ratio (lsb_ratio_error_pct) | extracted array | 1 % | -0.11 % | -0.26 % | 0.07 % |
+| gate_drive (sampler) | schematic | 1.4 V | 1.56 V | 1.50 V | 1.58 V |
+| tracking_error (sampler) | schematic | 0.25 LSB | 0.0002 LSB | 0.0001 LSB | 0.060 LSB |
+| device_stress (sampler, at VDDA 1.71 and 1.89 V) | schematic | 1.95 V | 1.827, 1.939 V | 1.841, 1.932 V | 1.908, 1.931 V |
+| sampler.aperture_0_ns (printed, clock pin to the held value) | schematic | | 1.360 ns | 1.418 ns | 1.215 ns |
 | comparator_noise (.noise estimate, worse common mode) | schematic | 450 uV | 145 uV | 94 uV | 231 uV |
-| comparator_decision (0.1 LSB, 0.50 V) | schematic | 5 ns | 2.44 ns | 4.30 ns | 1.48 ns |
-| reference_ripple (buffer_ripple) | schematic | 3 mV | 2.22 mV | 2.35 mV | 2.24 mV |
-| buffer_power (buffer_ripple) | schematic | 0.75 mW at tt | 0.73 mW | | |
-| dc_analysis_time (printed) | extracted array | 600 s | 128.3 s | | |
+| comparator_decision (0.1 LSB, 0.50 V) | schematic | 5 ns | 2.44 ns | 4.30 ns | 1.47 ns |
+| reference_ripple (buffer_ripple) | schematic | 3 mV | 2.22 mV | 2.34 mV | 2.24 mV |
+| buffer_power (buffer_ripple) | schematic | 0.75 mW at tt | 0.74 mW | | |
+| dc_analysis_time (printed) | extracted array | 600 s | 264.1 s | | |
 
-The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 53, 236, 420, 604, 788 and 970 at tt, 60, 241, 422, 605, 787 and 965 at ss_cold, and 47, 232, 418, 606, 792 and 977 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error is taken over every integration window of the comparator, from the CLKC edge to the decision, against VREF's static value before reset release. The code bits do not glitch between strobes: the whole-converter decks write the simulator's own time points, and an earlier linearized record only appeared to drop CODE[0] through rounding of the interpolated code.
+The six DC inputs at -90, -54, -18, +18, +54 and +90 % of full scale gave the codes 52, 235, 419, 604, 788 and 971 at tt, 57, 238, 420, 602, 785 and 966 at ss_cold, and 45, 230, 418, 605, 793 and 978 at ff_hot. The agreement bench's three inputs gave 143, 568 and 935 on transistors against the model's 144, 568 and 935 at tt, 147, 567 and 931 against 148, 567 and 931 at ss_cold, and 138, 569 and 942 against 139, 568 and 941 at ff_hot. The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The VREF error is taken over every integration window of the comparator, from the CLKC edge to the decision, against VREF's static value before reset release. The code bits do not glitch between strobes: the whole-converter decks write the simulator's own time points, and an earlier linearized record only appeared to drop CODE[0] through rounding of the interpolated code.
 
-Several figures differ from those of the earlier run of commit c577720 (comparator offset 5.31 mV, agreement 1 and 4 LSB at tt and ss_cold, dc analysis time 533.6 s). The agreement bench on commit 0b371fb gave 5 LSB at ss_cold and 2 LSB at ff_hot on this machine, before any circuit of this table changed, so those figures moved with the machine's simulation set-up. The comparator's assist switch (commit 2775456 against 59259c0) moved the agreement from 1 to 2 LSB at tt and from 2 to 1 LSB at ff_hot, and two DC codes by 1 LSB at ss_cold and ff_hot, where INL went from 1.20 to 1.70 LSB.
-
-The agreement row misses at ss_cold, where the transistors gave 153, 571 and 930 for the model's 148, 567 and 930, and it stands on `signoff/pending` with three recorded attempts (design failures, "Agreement missed at ss_cold"). A later design review traced the difference to the benches' input step, which arrives 2 ns after the clock edge that ends tracking, while the sampling switch is still on at ss_cold. Moving the step and stating the aperture delay are not done yet.
+Every bench input steps 12 ns after the clock edge that ends tracking, when the switch has opened at every corner. Before, it stepped 1.5 ns after the clock pin's edge, while the switch was still on at ss_cold, and the agreement row read 5 LSB there (design failures, "Agreement missed at ss_cold"). The weights 385 and 257 and the shorter wake-up moved several figures against the run of commit 2775456: SNDR from 58.53, 60.05 and 57.47 dB, the agreement from 2, 5 and 1 LSB, the wake-up time from 2.608 us, and the dc deck's INL at ss_cold from 1.70 to 0.75 LSB. The dc deck's analysis time rose from 128.3 to 264.1 s: the deck now powers up with PD high and simulates the wake-up, 1.17 us, before its first conversion, and this run shared the machine with `make crossings`.
 
 ## Power-down
 
-PD (VDDD levels, active high) turns off every bias of the converter at once, with or without CLK, and pulls every node that it turns off to a rail. The logic holds its reset state, keeps CODE and gates the clock of every flip-flop but its release synchroniser. After the release the converter converts at once, ASSIST shorts the reference buffer's kickback filter and the comparator's bias filter for 32 clocks, and VALID returns after a fixed count: 83 clocks from the first rising CLK edge after the release, 2.608 us in the wake bench. RST_N must stay high from the release until that first VALID, because a reset during the count shortens it. The wake bench (benches/wake.sp) converts +90 % of full scale before 2.5 us of power-down and after the release, and its figures are in the table above. It simulates 6.9 us at steps of up to 0.2 ns, with breakpoint guards at the PD edges, in 307.1 s of analysis time at tt (44 s a microsecond, against 35 s for the dc deck's 3.6 us in 128.3 s of the same run). The datasheet gives the states of each block, the sequence and the logic's estimated current, and `doc/wake.png` shows VREF, PD, VALID and the VDDA current through a power-down at tt.
+PD (VDDD levels, active high) turns off every bias of the converter at once, with or without CLK, and pulls every node that it turns off to a rail. The logic holds its reset state, keeps CODE and gates the clock of every flip-flop but its release synchroniser. After the release the converter converts at once, ASSIST shorts the reference buffer's kickback filter and the comparator's bias filter for 32 clocks, the bias generator's slew assist pulls IBIAS back to its operating point, and VALID returns after a wake-up timer of 51 clocks from the first rising CLK edge after the release, 1.608 us in the wake bench. Only PD loads the timer, so a reset during the wake-up can neither shorten it nor cancel ASSIST, and no conversion sampled before the timer ends is strobed. The timer is defined only once PD has been high, so the converter powers up with PD high, and every whole-converter deck starts in power-down. The wake bench (benches/wake.sp) converts +90 % of full scale before 2.5 us of power-down and after the release, and its figures are in the table above. It simulates about 6.9 us at steps of up to 0.2 ns, with breakpoint guards at the PD edges, in 416.3 s of analysis time at tt in the run above. The datasheet gives the states of each block, the sequence and the logic's estimated current, and `doc/wake.png` shows VREF, PD, VALID and the VDDA current through a power-down at tt.
 
-The bootstrap's largest device voltage is 1.948 V at ss_cold and 1.89 V, against 1.95 V, the top of the range over which the kit's 1.8 V device models are characterised (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET and its PMOS and low-VT companions). The sampler bench runs with reltol 1e-4, because the default integration misplaced the boosted nodes at the sample edges by up to 0.2 V.
+The bootstrap's largest device voltage is 1.939 V at tt and 1.89 V, against 1.95 V, the top of the range over which the kit's 1.8 V device models are characterised (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET and its PMOS and low-VT companions). The sampler bench runs with reltol 1e-4, because the default integration misplaced the boosted nodes at the sample edges by up to 0.2 V.
 
-The model (rtl/adc_model.sv) takes its parameters from block runs of the same corner inside its bench. dac_weights converts on the extracted array with forced decisions from the reference buffer, and gives each group's step as it occurs in a conversion near mid-scale, the VREF error that each step leaves at the decision that follows it, and the input gain and offset from two conversions at +-90 % of full scale. The comparator noise comes from .noise and its decision time from comparator_noise, the tracking from the sampler bench, and no comparator offset is modelled. The input gain is 0.9957, 0.9981 and 0.9917 at tt, ss_cold and ff_hot, 0.3 % below the sampler's hold gain of 0.9985 at tt: that part is the charge which the top plate's voltage-dependent parasitics hold between the sampled voltage and the decisions, and it was the gain difference left between model and transistors. With its noise set to zero the model gives 58.88, 60.29 and 58.45 dB, against 60.90 dB for ideal steps, because at large residues the comparator's input capacitance moves the steps (M8 0.22 LSB over its weight and M4 0.11 LSB under it at tt). In the drawn array alone every MSB step lies within 0.015 LSB of its share of M12. Over 100 draws of capacitor mismatch at tt its SNDR is 57.97 dB at the 10th percentile and 57.44 dB in the worst draw (`doc/model_mismatch.md`), and its code-density DNL is -0.11 to +0.60 LSB with an INL within 0.59 LSB and no missing code (`doc/model_density.md`). Both records were made by scripts/model_sweeps.tcl on the block runs at tt of the signoff run of commit c577720.
+The model (rtl/adc_model.sv) takes its parameters from block runs of the same corner inside its bench. dac_weights converts on the extracted array with forced decisions from the reference buffer, and gives each group's step as it occurs in a conversion near mid-scale, the VREF error that each step leaves at the decision that follows it, and the input gain and offset from two conversions at +-90 % of full scale. The comparator noise comes from .noise and its decision time from comparator_noise, the tracking and the aperture delay from the sampler bench, and no comparator offset is modelled. The model samples its pins at the aperture delay of its corner, between the testbench's updates of a continuous input. The input gain is 0.9955, 0.9977 and 0.9915 at tt, ss_cold and ff_hot, 0.3 % below the sampler's hold gain of 0.9989 at tt: that part is the charge which the top plate's voltage-dependent parasitics hold between the sampled voltage and the decisions. The first two steps come out about 0.8 LSB over binary at tt and 1.3 LSB at ff_hot, because the comparator's input capacitance changes with the top plates' common mode, so the logic's first two weights are 385 and 257, fitted to the dac_weights steps at tt by `make weights`. With its noise set to zero (comparator noise and kT/C, on the block runs of the run above, by hand) the model gives 60.85, 60.25 and 60.83 dB. In the drawn array alone every MSB step lies within 0.015 LSB of its share of M12. Over 100 capacitor-mismatch draws at tt its SNDR is 59.70 dB at the worst draw and 59.93 dB at the 10th percentile (`doc/model_mismatch.md`). Its code-density DNL is -0.14 to +0.14 LSB with an INL within 0.18 LSB and no missing code (`doc/model_density.md`). Both records were made by scripts/model_sweeps.tcl on the block runs at tt of the signoff run of commit 131e78b.
 
-In the five mismatch samples of the dc deck at tt, where every MIM unit of the extracted array and every transistor draws its own mismatch, no conversion was bad and the INL stayed within 0.98 LSB.
+In the five mismatch samples of the dc deck at tt, where every MIM unit of the extracted array and every transistor draws its own mismatch, no conversion was bad and the INL stayed within 0.92 LSB.
 
-Five planted faults are caught: the OTA's zero resistor left out (buffer_phase_margin), the OTA's X1 pull-up left out, which lets X1 float in power-down (power_down_current_all, 123 to 139 uA against 5 uA at the three corners in the faults check of the run above), one M12 stub joined to the M8 track in the layout (LVS of dac.toml), a weight of 95 for 96 in the logic's correction sum (logic_bench), and the controls of the M4 and M3 groups crossed in the dac switches, which dac_weights then reads as swapped steps and which takes the model's SNDR below 55 dB (sndr, 30.2 dB at ff_hot when the model bench was run with the patch by hand).
+Five planted faults are caught: the OTA's zero resistor left out (buffer_phase_margin), the OTA's X1 pull-up left out, which lets X1 float in power-down (power_down_current_all, 123 to 139 uA against 5 uA at the three corners in the faults check of the run above), one M12 stub joined to the M8 track in the layout (LVS of dac.toml), a weight of 95 for 96 in the logic's correction sum (logic_bench, 448 failed checks), and the controls of the M4 and M3 groups crossed in the dac switches, which dac_weights then reads as swapped steps and which takes the model's SNDR below 55 dB (sndr, 30.25 to 30.37 dB at the three corners).
 
-The whole-converter decks step up to 0.4 ns (dc, agreement) and 0.2 ns (ripple) and write the simulator's own points. Side by side at tt on commit ecad07d, with both decks running at once, the dc deck at 0.1 ns took 624.5 s of analysis time and at 0.4 ns 359 s, 42 % less, with the same six codes, the same INL of 0.371 LSB and a VREF error of 0.151 and 0.154 mV. The ripple deck at 0.4 ns stopped at ss_cold on a time reversal inside d_cosim's Icarus shim, so it runs at 0.2 ns, and its analysis time was not measured side by side. `make crossings` ran each block's shortest bench, the dc deck and the wake deck at the crossings of the specification's ranges on commit 2775456 (`doc/crossings.md`). Every row binding there was met. The rows held at tt alone missed as before at some points: buffer_power at ff_hot_low_supply and ss_cold_passives_low (0.78 and 0.84 mW), and power_down_current at the three hot points (1.66 to 2.25 uA).
+The whole-converter decks step up to 0.4 ns (dc, agreement) and 0.2 ns (ripple) and write the simulator's own points. Side by side at tt on commit ecad07d, with both decks running at once, the dc deck at 0.1 ns took 624.5 s of analysis time and at 0.4 ns 359 s, 42 % less, with the same six codes, the same INL of 0.371 LSB and a VREF error of 0.151 and 0.154 mV. The ripple deck at 0.4 ns stopped at ss_cold on a time reversal inside d_cosim's Icarus shim, so it runs at 0.2 ns, and its analysis time was not measured side by side. `make crossings` ran each block's shortest bench, the dc deck and the wake deck at the crossings of the specification's ranges on commit 131e78b (`doc/crossings.md`). Every row binding there was met. The rows held at tt alone missed as before at some points: buffer_power at ff_hot_low_supply and ss_cold_passives_low (0.79 and 0.85 mW), and power_down_current at the three hot points (1.66 to 2.25 uA). The same target ran the wake deck at 28.8 and 35.2 MHz at tt and ss_cold, and with RST_N low for 40 ns 0.2 us after the release at ss_cold: each ran through without a time reversal, gave the quiet code, and kept a margin of at least 0.426 us.
 
 ## Layout of the repository
 
@@ -140,6 +141,7 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 |---|---|
 | `make codes` | runs the whole converter on transistors at tt and prints the six codes and the dc figures |
 | `make layout` | builds the DAC array's GDS from its Magic script |
+| `make weights` | runs dac_weights at tt and prints the integer weights fitted to its steps, with their residual |
 | `make layout-png` | renders `doc/dac_array.png` from the built GDS |
 | `make crossings` | runs the shortest benches and dc at the crossing points and writes `doc/crossings.md`, outside CI |
 | `make logic` | runs the logic bench around the model outside signoff |
@@ -147,4 +149,4 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 | `make plots` | draws the datasheet's plots from the last whole signoff run |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `bash .ci/run` (a clean build and `make check`) took 17 min 42 s of wall time and 91 CPU minutes on 8 cores in a fresh clone of commit af81713 with an empty HOME, on 2026-12-24. It gave every figure of the table above again, the ngspice analysis time of the dc deck at tt aside (147.0 s there, with every bench running at once), and ended in SIGNOFF OPEN for adc.toml, whose only open item is on `signoff/pending`, and in SIGNOFF PASS for dac.toml. CI prints the pending list: model_agreement at ss_cold. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 42 min 58 s of wall time and 203 CPU minutes on 8 cores in a fresh clone of commit 131e78b with an empty HOME, on 2026-12-25, while other simulations shared the machine for about half of it. It gave every figure of the table above again, the dc deck's analysis time at tt aside (265.2 s there), and ended in SIGNOFF PASS for adc.toml, whose spec group took 1623 s and whose four planted faults took 923 s, and for dac.toml. The pending list that CI prints is empty. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.

@@ -43,19 +43,30 @@ caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for S
 
 ## Timing
 
-A conversion takes 16 cycles of CLK: 4 of tracking and 12 decisions. SAMPLE falls on the rising edge that starts cycle 4, and the comparator evaluates in the low half of each of cycles 4 to 15. The decisions are summed with the weights 384, 256, 128, 96, 64, 32, 32, 16, 8, 4, 2 and 1.
+A conversion takes 16 cycles of CLK: 4 of tracking and 12 decisions. SAMPLE falls on the rising edge that starts cycle 4, and the comparator evaluates in the low half of each of cycles 4 to 15. The decisions are summed with the weights 385, 257, 128, 96, 64, 32, 32, 16, 8, 4, 2 and 1, less one, and the result is held to 0 and 1023. The first two weights are fitted to the converter's own steps at tt (`make weights`, scripts/fit_weights.tcl), because those steps come out about 0.8 LSB larger than binary at tt and 1.3 LSB at ff_hot, where the comparator's input capacitance changes with the top plates' common mode.
 
 | Parameter | Value |
 |---|---|
 | Clock | 32 MHz (31.25 ns) |
 | Conversion rate | 2 MS/s, one conversion every 16 clocks |
-| Sample instant | rising CLK edge that starts cycle 4 |
+| Sample instant | rising CLK edge that starts cycle 4; the held charge is the pins' differential an aperture delay after the clock pin crosses mid-supply |
 | CODE latency | CODE is loaded on the rising edge that starts cycle 1 of the next conversion, 13 clocks after the sample instant |
 | VALID | high for one clock from that edge, once every 16 clocks |
 | First VALID after reset | follows the 18th rising CLK edge after RST_N is released, and carries the first conversion after release |
 | Reset | RST_N low holds SAMPLE and CLKC low, every plate at VREF, CODE at 0 and VALID low |
+| Power-up | PD high, as the enable register resets it; the converter then starts with a wake-up |
 
 The first conversion after reset is complete, but the bootstrap capacitors charge while SAMPLE is low, so the benches leave it out.
+
+The aperture delay runs from the clock pin's mid-supply crossing, through the input buffer, the logic's SAMPLE flop, its output buffer and the bootstrap, to the instant whose VINP - VINN the held charge equals. The sampler bench drives the pins directly with ramps of both slopes through the hold edge, at -90 %, 0 and +90 % of full scale. The model samples its pins at the delay of its corner at 0 % of full scale.
+
+| Corner | -90 % | 0 % | +90 % | Spread | Unit |
+|---|---|---|---|---|---|
+| tt | 1.3590 | 1.3597 | 1.3590 | 0.0007 | ns |
+| ss_cold | 1.4156 | 1.4182 | 1.4156 | 0.0026 | ns |
+| ff_hot | 1.2168 | 1.2153 | 1.2169 | 0.0016 | ns |
+
+The spread over the input range is at most 2.6 ps, which moves a sample of the -1 dBFS sine at 999.3 kHz by under 0.01 LSB. The figures are schematic figures with estimated wire loads.
 
 ## Power-down
 
@@ -64,35 +75,36 @@ PD high turns off every bias of the converter. It acts on the analog blocks dire
 | Block | In power-down |
 |---|---|
 | sar_logic | held as in reset: SAMPLE and CLKC low, every plate on VREF, VALID low, ASSIST high; CODE keeps its last value; the clock of every flip-flop but the release synchroniser is gated off |
-| bias_gen | IBIAS at VDDA and NB at VSS, with the start-up's pull-down path opened |
+| bias_gen | pg, IBIAS and the slew-assist sense node at VDDA and NB at VSS, with the start-up's pull-down path opened |
 | ref_ota | tail and sinks off, OUT at VSS, first-stage output X1 at VDDA |
 | ref_follower | GATE and G2 at VSS, so both followers are off and VREF falls to VSS |
 | comparator | local bias line pbias at VDDA, tail off; ASSIST shorts the bias filter for 32 clocks after release |
 | bootstrap, dac_switches | static, as in reset |
 
-A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 32 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly, and shorts the comparator's bias filter, whose capacitors would otherwise drag the shared bias line and with it VREF for about a microsecond. VALID stays low for a fixed count, the defined wake-up time.
+A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 32 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly, and shorts the comparator's bias filter. The bias generator's consumers mirror an output diode outside its loop, and a slew assist pulls IBIAS down from VDDA until it nears its operating point, so the bias line is back within about 0.2 us.
+
+The wake-up is a timer of 51 clocks from the first rising CLK edge after PD falls. Only PD loads it, and it counts on the logic's clock whatever RST_N does. ASSIST follows the same timer, and a conversion whose sampling ends while the timer runs is converted but never strobed. On a plain release the first VALID follows the 51st clock, and carries the conversion sampled on the edge 38 clocks after the first one. A reset during the wake-up re-phases the conversions but neither stops nor reloads the timer, so the first VALID never comes earlier, and a reset in normal operation gives its first VALID on the 18th edge as before. Because the timer is defined only once PD has been high, the converter must power up with PD high.
 
 | Parameter | Value |
 |---|---|
-| Wake-up time | 83 clocks from the first rising CLK edge after PD falls to the edge that raises VALID, 2.594 us at 32 MHz, plus the time from the release to that first edge |
-| First VALID after wake-up | carries the fifth conversion after the release, sampled on the edge 70 clocks (2.19 us) after the first edge; the four before it are converted but not strobed |
-| ASSIST | high in power-down and for 32 clocks after the first edge (1.0 us) |
-| RST_N during power-down | the logic stays held, and the wake-up counts from the release of PD |
-
-The wake-up holds only while RST_N stays high from the release of PD until the first VALID. A reset during the wake-up count ends ASSIST and reloads the count of one slot that follows a reset, so a VALID can then come before VREF has settled, and a release of PD while RST_N is low leaves a plain reset without the assist.
+| Wake-up time | 51 clocks from the first rising CLK edge after PD falls to the edge that raises VALID, 1.594 us at 32 MHz, plus the time from the release to that first edge |
+| First VALID after wake-up | carries the third conversion after the release, sampled on the edge 38 clocks (1.19 us) after the first edge; the two before it are converted but not strobed |
+| ASSIST | high in power-down and for 32 clocks after the first edge (1.0 us), whatever RST_N does |
+| RST_N during power-down or wake-up | the logic stays held or re-phases its conversions; the wake-up counts from the release of PD, and no conversion sampled before it ends is strobed |
 
 The figures below come from the wake bench, a whole-converter deck on transistors with the extracted array, and from the flow's power report, in the run named under Sources. The wake bench converts +90 % of full scale, holds PD high for 2.5 us with CLK running, and releases it in the low half of a clock cycle, 14 ns before the first rising edge.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Wake-up time, PD release to the first VALID | extracted | 2.608 | 2.608 | 2.608 | us | at most 3 |
+| Wake-up time, PD release to the first VALID | extracted | 1.608 | 1.608 | 1.608 | us | at most 3 |
 | First code after wake-up against the code before power-down | extracted | 0 | 0 | 0 | LSB | within 1 |
-| VREF error over the first valid conversion's integration windows | extracted | 0.110 | 0.078 | 0.188 | mV | project budget 0.5 |
-| VREF within 0.5 mV of its value before power-down, from the release | extracted | 0.749 | 0.717 | 0.936 | us | printed |
-| VDDA current in power-down | extracted | 0.0042 | 0.0011 | 2.25 | uA | at most 1 at tt, project budget 5 at every corner |
-| VDDD current of the logic in power-down, CLK at 32 MHz | routed logic, tt Liberty | 13.6 | | | uA | estimate |
+| VREF error over the first valid conversion's integration windows | extracted | 0.111 | 0.063 | 0.227 | mV | project budget 0.5 |
+| VREF within 0.5 mV of its value before power-down, from the release | extracted | 0.436 | 0.717 | 0.248 | us | printed |
+| Margin from that settling to the first valid conversion's first window | extracted | 0.781 | 0.500 | 0.969 | us | project budget 0.2 |
+| VDDA current in power-down | extracted | 0.0042 | 0.0012 | 2.25 | uA | at most 1 at tt, project budget 5 at every corner |
+| VDDD current of the logic in power-down, CLK at 32 MHz | routed logic, tt Liberty | 13.8 | | | uA | estimate |
 
-The VDDA current is the average over the last 0.5 us of power-down, taken from the transient. The logic runs in d_cosim and draws no current in simulation, so its figure is an estimate from the flow's power report on the routed block with the kit's tt Liberty at 1.8 V: both clock gates shut, every input at rest, and the clock tree ahead of the gates, the gates and the release synchroniser switching at 32 MHz (24.5 uW). With CLK stopped the logic leaks about 2 nW in the same Liberty. At the crossings of the ranges the VDDA current is up to 2.25 uA at 125 C (ff_hot_split_supply), and the VREF error of the first valid conversion up to 0.453 mV at ff, 125 C and 1.71 V with resistors and capacitors high, where VREF settles 1.78 us after release (doc/crossings.md).
+The VDDA current is the average over the last 0.5 us of power-down, taken from the transient. The logic runs in d_cosim and draws no current in simulation, so its figure is an estimate from the flow's power report on the routed block with the kit's tt Liberty at 1.8 V: both clock gates shut, every input at rest, and the clock tree ahead of the gates, the gates and the release synchroniser switching at 32 MHz (24.9 uW, of which 1.8 nW is leakage). At the crossings of the ranges the VDDA current is up to 2.25 uA at 125 C (ff_hot_split_supply), the VREF error of the first valid conversion up to 0.448 mV at ff, 125 C and 1.71 V with resistors and capacitors high, and VREF settles at most 0.780 us after release, 0.437 us before the first valid conversion's first window, at ff_hot_split_supply. The wake deck at 28.8 and 35.2 MHz, and with RST_N low for 40 ns 0.2 us after the release, gave the quiet code with margins of at least 0.426 us (doc/crossings.md).
 
 ![Power-down and release at tt](wake.png)
 
@@ -102,23 +114,26 @@ The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors an
 
 | Parameter | Source | Min | tt | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS at 999.3 kHz | model | 57.47 | 58.53 | 60.05 | dB | at least 55 at the worst corner, 58 at tt (stretch) |
-| Model against transistor codes, three inputs | model, extracted | 1 | 2 | 5 | LSB | at most 2 (missed at ss_cold, pending) |
-| INL of six DC inputs against their fitted line | extracted | 0.81 | 0.81 | 1.70 | LSB | at most 3 at tt, 4 at every corner |
-| Gain error against +-VREF | extracted | -11.1 | -9.8 | -8.7 | % | reported |
+| SNDR, -1 dBFS at 999.3 kHz | model | 59.30 | 60.18 | 60.18 | dB | at least 55 at the worst corner, 58 at tt (stretch); project 59 at every corner |
+| Model against transistor codes, three inputs | model, extracted | 1 | 1 | 1 | LSB | at most 2 |
+| Model against transistor codes, ten conversions of the -1 dBFS sine, model fed the pin voltages | model, extracted | 1 | 1 | 1 | LSB | project 2 |
+| Largest step against its weight, LSB of a least-squares fit at the corner | extracted | 0.032 | 0.042 | 0.190 | LSB | project 0.2 |
+| INL of six DC inputs against their fitted line | extracted | 0.54 | 0.54 | 1.17 | LSB | at most 3 at tt, 4 at every corner |
+| Gain error against +-VREF | extracted | -11.4 | -10.0 | -9.0 | % | reported |
 | Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 2 | LSB | at most 3 |
-| Analog supply power, converting | extracted | 0.68 | 0.83 | 1.02 | mW | at most 1.2 at tt |
-| Comparator offset, sigma of 30 samples | schematic | | 4.92 | | mV | at most 8 (5 stretch) |
+| Analog supply power, converting | extracted | 0.69 | 0.84 | 1.03 | mW | at most 1.2 at tt |
+| Aperture delay, clock pin to the held value, 0 % of full scale | schematic | 1.215 | 1.360 | 1.418 | ns | stated |
+| Comparator offset, sigma of 30 samples | schematic | | 4.88 | | mV | at most 8 (5 stretch) |
 | Comparator noise, input-referred, .noise estimate | schematic | 94 | 145 | 231 | uV rms | project budget 450 |
-| Comparator decision, 0.1 LSB at 0.50 V common mode | schematic | 1.48 | 2.44 | 4.30 | ns | project budget 5 |
-| Reference buffer phase margin | schematic | 87.6 | 89.7 | 90.7 | deg | at least 55 |
-| Start-up, VREF within 1.5 mV after a 1 us supply ramp | schematic | 1.28 | 2.05 | 2.42 | us | at most 5 |
+| Comparator decision, 0.1 LSB at 0.50 V common mode | schematic | 1.47 | 2.44 | 4.30 | ns | project budget 5 |
+| Reference buffer phase margin | schematic | 87.5 | 89.6 | 90.6 | deg | at least 55 |
+| Start-up, VREF within 1.5 mV after a 1 us supply ramp | schematic | 1.56 | 1.97 | 2.39 | us | at most 5 |
 | Least MSB-array redundancy | extracted | 30.86 | 30.98 | 31.10 | LSB | at least 0 |
 | Binary LSB-array excess | extracted | 0.009 | 0.012 | 0.013 | LSB | at most 0.5 |
-| VREF error over the comparator's integration windows | extracted | 0.14 | 0.17 | 0.26 | mV | project budget 0.5 |
-| Sampling switch gate drive while tracking | schematic | 1.51 | 1.57 | 1.59 | V | project budget 1.4 |
-| Largest bootstrap device voltage, VDDA 1.71 and 1.89 V | schematic | 1.861 | 1.946 | 1.948 | V | project budget 1.95 |
-| Reference buffer power | schematic | 0.62 | 0.73 | 0.87 | mW | project budget 0.75 at tt |
+| VREF error over the comparator's integration windows | extracted | 0.08 | 0.11 | 0.18 | mV | project budget 0.5 |
+| Sampling switch gate drive while tracking | schematic | 1.50 | 1.56 | 1.58 | V | project budget 1.4 |
+| Largest bootstrap device voltage, VDDA 1.71 and 1.89 V | schematic | 1.827 | 1.939 | 1.939 | V | project budget 1.95 |
+| Reference buffer power | schematic | 0.62 | 0.74 | 0.89 | mW | project budget 0.75 at tt |
 | Differential full scale (dac_weights) | extracted | 705.3 | 718.7 | 727.9 | mV peak | |
 
 The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The model uses that estimate and says so in its output. Blocks that are not drawn carry estimated wire loads on their nets (README, Estimated wire loads).
@@ -136,7 +151,9 @@ The model (rtl/adc_model.sv) is a real-number, timed SystemVerilog description o
 
 dac_weights converts on the extracted array with the samplers, switches, comparator, reference buffer and bias generator of the converter, with forced decisions at the converter's timing: a settling conversion, one of +0.5 LSB and one of -0.5 LSB, so that every group steps once on each side, and two of +-90 % of full scale. Each step is read as the change of the top-plate differential between the decision before it and the decision after it, less the part of the VREF error that the plates still on VREF carry. The residues of the two large conversions give the input gain and offset, which carry the charge that the top plate's voltage-dependent parasitics hold between the sampled voltage and the decisions. The comparator noise is an estimate from .noise, and the model adds no comparator offset, because the comparator's offset comes from mismatch alone and the corner runs draw none.
 
-Over 100 draws of capacitor mismatch at tt, the model's SNDR is 57.97 dB at the 10th percentile and 57.44 dB in the worst draw (median 58.48 dB) (doc/model_mismatch.md). Its code-density linearity at tt is a DNL from -0.11 to +0.60 LSB and an INL within 0.59 LSB, with no missing code (doc/model_density.md). With its noise set to zero the model gives 58.88, 60.29 and 58.45 dB at tt, ss_cold and ff_hot, against 60.90 dB for ideal steps, because at large residues the comparator's voltage-dependent input capacitance moves the steps as they occur in a conversion (M8 0.22 LSB over its weight at tt).
+The model samples its pins at the aperture delay of its corner (Timing), between the testbench's updates of a continuous input. The moving-input agreement feeds it the pin voltages recorded in the transistor run of the same sine.
+
+The logic's weights of 385 and 257 for the first two decisions lifted the model's SNDR from 58.53, 60.05 and 57.47 dB (weights 384 and 256, run of commit 2775456) to 60.18, 59.95 and 59.30 dB at tt, ss_cold and ff_hot. With its noise set to zero (comparator noise and kT/C) the model gives 60.85, 60.25 and 60.83 dB on the same block runs, so the noise costs 0.7, 0.3 and 1.5 dB. Over the model's own 100 capacitor-mismatch draws at tt (doc/model_mismatch.md) the worst draw gives 59.70 dB, the 10th percentile 59.93 dB and the median 60.07 dB, against 57.44, 57.97 and 58.48 dB with the weights 384 and 256 (record of commit c577720). Its code-density linearity at tt is a DNL from -0.14 to +0.14 LSB and an INL within 0.18 LSB, with no missing code (doc/model_density.md), against -0.11 to +0.60 LSB and 0.59 LSB with the weights 384 and 256.
 
 ![Model output spectrum at tt](spectrum.png)
 
@@ -146,11 +163,11 @@ Over 100 draws of capacitor mismatch at tt, the model's SNDR is 57.97 dB at the 
 
 ![DC codes at tt](dc_codes.png)
 
-The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale gave the codes 53, 236, 420, 604, 788 and 970 at tt on transistors with the extracted array.
+The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale gave the codes 52, 235, 419, 604, 788 and 971 at tt on transistors with the extracted array.
 
 ## Logic
 
-sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/), with the flow's own Verilog front end, which maps the release synchroniser and the wake and assist counts to the kit's set-and-reset flops. The clock of every flip-flop but the release synchroniser passes one kit clock gate (sky130_fd_sc_hd__dlclkp_1), and CLKC is ~CLK through a second one, enabled by the window register, so CLKC cannot glitch whatever the clock tree's skew. CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 4.534 and 0.963 ns at the slow corner (ss_n40C_1v60) and 6.612 and 0.297 ns at the fast corner (ff_n40C_1v95), with a 5 % derate. The routed netlist, simulated with the kit's functional cell models in the logic testbench once outside CI, passed its 111 checks.
+sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/), with the flow's own Verilog front end, which maps the logic to 51 reset flops and 10 set flops of the kit (dfrtp and dfstp). The clock of every flip-flop but the release synchroniser passes one kit clock gate (sky130_fd_sc_hd__dlclkp_1), and CLKC is ~CLK through a second one, enabled by the window register, so CLKC cannot glitch whatever the clock tree's skew. CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 4.497 and 0.443 ns at the slow corner (ss_n40C_1v60) and 6.599 and 0.209 ns at the fast corner (ff_n40C_1v95), with a 5 % derate. The routed netlist of the run named under Sources, simulated with the kit's functional cell models in a copy of the logic testbench that reads the two counts as numbers, passed its 338 checks once outside CI.
 
 ## Layout
 
@@ -160,6 +177,6 @@ The array occupies 204.3 x 69.4 um (14,176 um2), with 994 fF of extracted wiring
 
 ## Sources
 
-The electrical characteristics, the power-down figures, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 2775456 (2026-12-24). Against the run of commit c577720, which gave the earlier figures, the comparator offset reads 4.92 mV (5.31 mV), the agreement 2 LSB at tt and 5 LSB at ss_cold (1 and 4 LSB), and the dc deck's analysis time at tt 128.3 s (533.6 s). The agreement bench on commit 0b371fb, before the power-down logic was routed, gave 5 LSB at ss_cold and 2 LSB at ff_hot on this machine, so the ss_cold figure moved with the machine's simulation set-up and not with the circuits. The comparator's assist switch (commit 2775456 against 59259c0) moved the agreement from 1 to 2 LSB at tt and from 2 to 1 LSB at ff_hot, and two DC codes by 1 LSB at ss_cold and ff_hot (INL 1.20 to 1.70 LSB at ss_cold). The comparator offset read 4.92 mV on both commits. The crossings come from `make crossings` on the same commit. The layout figures come from `signoff run signoff/dac.toml` on the array of commit 1d13a78, which later commits keep. The mismatch and code-density records were made by scripts/model_sweeps.tcl on the block runs at tt of the run of c577720.
+The electrical characteristics, the aperture delays, the power-down figures, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 131e78b (2026-12-25), which ended in SIGNOFF PASS. The noise-free SNDR figures come from the model run by hand on that run's block runs with its noise parameters set to zero, and the routed netlist's 338 checks from a copy of the logic testbench run by hand on that run's routed netlist. The figures named against commit 2775456 come from the signoff run of that commit. The crossings come from `make crossings` on commit 131e78b. The layout figures come from `signoff run signoff/dac.toml` on the array of commit 1d13a78, which later commits keep. The mismatch and code-density records were made by scripts/model_sweeps.tcl on the block runs at tt of the run of 131e78b.
 
 The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout picture by `make layout-png` (scripts/layout_png.py) from the built GDS.
