@@ -26,19 +26,22 @@ $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_cosim.sv rtl/sar_logic.sv rtl/kit_cells.f
 	mkdir -p $(BUILD)/rtl
 	PDK_ROOT=$(PDK_ROOT) iverilog -g2012 -c rtl/kit_cells.f -o $@ rtl/sar_cosim.sv rtl/sar_logic.sv
 
-layout: $(BUILD)/layout/dac_array.gds
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
 
 # magic goes on past a script error, so a missing gds is the failure
-$(BUILD)/layout/dac_array.gds: layout/dac_array.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	rm -f $@
 	mkdir -p $(BUILD)/layout
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl </dev/null >$(BUILD)/layout/dac_array.log 2>&1 || { cat $(BUILD)/layout/dac_array.log; exit 1; }
-	@test -s $@ || { cat $(BUILD)/layout/dac_array.log; echo "layout: $@ was not written" >&2; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >$(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
 
-# the committed picture of the array, rendered from the built gds
+# the committed pictures of the drawn cells, rendered from the built gds
 PYTHON_EXE ?= /opt/eda/bin/python
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/dac_array.gds doc/dac_array.png
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 test-measure:
 	tclsh tests/test_measure.tcl

@@ -11,6 +11,7 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/refbuf.sp
+.include $ROOT/spice/routes.sp
 .include $ROOT/spice/adc_core.sp
 .include $ROOT/spice/adc_top.sp
 

@@ -2,6 +2,7 @@ dac weights: the groups stepped in forced conversions from the reference buffer
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/refbuf.sp
+.include $ROOT/spice/routes.sp
 .include $ROOT/benches/full_scale.inc
 
 * a settling conversion s, then a and b of +-0.5 LSB and c and d of +-90 % of full scale, 16 periods each
@@ -18,16 +19,18 @@ xbias vdda 0 0 ibias bias_gen
 xref vdda 0 0 0 ibias refin vref refbuf
 
 * inputs through the bench source
-* each input is set 12 ns after the sample edge of the conversion before, when the switch is off
+* each input is set half a period into its own conversion's tracking
+* An input that moves while a conversion holds couples into its top plate through the switch's
+* drawn top-to-input capacitance, and that charge would read as part of the steps.
 .param small={lsb/2} large={0.9*full_scale}
-vinp inp_src 0 pwl(0 {0.9-small/2} {tfirst+4*period+12n} {0.9-small/2} {tfirst+4*period+13n} {0.9+small/2}
-+ {tfirst+20*period+12n} {0.9+small/2} {tfirst+20*period+13n} {0.9-small/2}
-+ {tfirst+36*period+12n} {0.9-small/2} {tfirst+36*period+13n} {0.9+large/2}
-+ {tfirst+52*period+12n} {0.9+large/2} {tfirst+52*period+13n} {0.9-large/2})
-vinn inn_src 0 pwl(0 {0.9+small/2} {tfirst+4*period+12n} {0.9+small/2} {tfirst+4*period+13n} {0.9-small/2}
-+ {tfirst+20*period+12n} {0.9-small/2} {tfirst+20*period+13n} {0.9+small/2}
-+ {tfirst+36*period+12n} {0.9+small/2} {tfirst+36*period+13n} {0.9-large/2}
-+ {tfirst+52*period+12n} {0.9-large/2} {tfirst+52*period+13n} {0.9+large/2})
+vinp inp_src 0 pwl(0 {0.9-small/2} {tfirst+16.5*period} {0.9-small/2} {tfirst+16.5*period+1n} {0.9+small/2}
++ {tfirst+32.5*period} {0.9+small/2} {tfirst+32.5*period+1n} {0.9-small/2}
++ {tfirst+48.5*period} {0.9-small/2} {tfirst+48.5*period+1n} {0.9+large/2}
++ {tfirst+64.5*period} {0.9+large/2} {tfirst+64.5*period+1n} {0.9-large/2})
+vinn inn_src 0 pwl(0 {0.9+small/2} {tfirst+16.5*period} {0.9+small/2} {tfirst+16.5*period+1n} {0.9-small/2}
++ {tfirst+32.5*period} {0.9-small/2} {tfirst+32.5*period+1n} {0.9+small/2}
++ {tfirst+48.5*period} {0.9+small/2} {tfirst+48.5*period+1n} {0.9-large/2}
++ {tfirst+64.5*period} {0.9-large/2} {tfirst+64.5*period+1n} {0.9+large/2})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 cinp vinp 0 5p
@@ -155,6 +158,7 @@ xbootn vdda 0 sample vinn topn xn bootstrap
 xdac topp topn xp xn bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 dac_array
 xsw vddd 0 vref dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 dac_switches
 xcmp vdda 0 0 0 ibias clkc topp topn outp outn comparator
+xroutes 0 topp topn vinp vinn sample clkc 0 0 outp outn routes
 xloadp outp 0 0 vddd vddd outp_buf sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vddd vddd outn_buf sky130_fd_sc_hd__buf_2
 

@@ -1,6 +1,14 @@
 sampler: gate drive, tracking error, device stress and aperture delay of the bootstrapped switch
 
+* blocks around the switch; a configuration that signs them off supplies its own netlists instead
+.include $ROOT/spice/bias_gen.sp
+.include $ROOT/spice/ref_ota.sp
+.include $ROOT/spice/ref_follower.sp
+.include $ROOT/spice/dac_array.sp
+.include $ROOT/spice/dac_switches.sp
+.include $ROOT/spice/comparator.sp
 .include $ROOT/spice/refbuf.sp
+.include $ROOT/spice/routes.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/full_scale.inc
 
@@ -93,6 +101,7 @@ xbootn vdda 0 sample vinn topn xn bootstrap
 xdac topp topn xp xn bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 dac_array
 xsw vddd 0 vref down10 down9 down8 down7 down6 down5 down4 down3 down2 down1 down0 up up up up up up up up up up up bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 dac_switches
 xcmp vdda 0 0 0 ibias 0 topp topn outp outn comparator
+xroutes 0 topp topn vinp vinn sample 0 0 0 outp outn routes
 xloadp outp 0 0 vddd vddd outp_buf sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vddd vddd outn_buf sky130_fd_sc_hd__buf_2
 

@@ -19,7 +19,7 @@ module sar_logic (
   localparam int WAKE_CLOCKS = 51;
 
   // ASSIST stays high for this many clocks after the same first edge
-  localparam int ASSIST_CLOCKS = 32;
+  localparam int ASSIST_CLOCKS = 24;
 
   // correction weights of decisions 1 to 12
   // make weights fits them to the dac_weights steps at tt. The datasheet names the run.

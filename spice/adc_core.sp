@@ -17,4 +17,7 @@ xsw VDDD VSS VREF DNP10 DNP9 DNP8 DNP7 DNP6 DNP5 DNP4 DNP3 DNP2 DNP1 DNP0 DNN10 
 * comparator
 xcmp VDDA VSS PD ASSIST IBIAS CLKC TOPP TOPN OUTP OUTN comparator
 
+* wires between blocks
+xroutes VSS TOPP TOPN VINP VINN SAMPLE CLKC PD ASSIST OUTP OUTN routes
+
 .ends adc_core

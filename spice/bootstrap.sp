@@ -46,20 +46,9 @@ XCGD GD VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ about 20 fF, sets the fall of g
 XMS TOP G VIN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * x join: carries the 1.6 pF of the lsb array, small to keep its junction off node x
 XMX X G TOP VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* estimated wire loads until the cell is drawn, at 0.1 fF/um for met1 or met2 beside its neighbours
-* the cell sits beside the array's X exit, so X stays short and TOP runs from the TOP exit 51 um away
-CWG G VSS 1.5f $ gate wire, 15 um
-CWGD GD VSS 0.2f $ 2 um
-CWP P VSS 0.8f $ boost plate to xmch and xmpg, 8 um
-CWQ Q VSS 0.8f $ boost plate to xmq, xmvq, xmvs and xmzq, 8 um
-CWZ Z VSS 0.5f $ 5 um
-CWS SAMPLE VSS 4f $ from the driver at the array's centre line, 40 um
-CWSI SI VSS 0.6f $ resistor to the five gates, 6 um
-CWSB SAMPLEB VSS 0.8f $ 8 um
-CWV VIN VSS 5f $ input route, 50 um
-CWT TOP VSS 5.6f $ top exit to xms, 56 um
-CWX X VSS 0.3f $ x exit to xmx, 3 um
-CWGT G TOP 0.5f $ gate wire beside the top route, 5 um at 0.1 fF/um
+* x trim
+* The drawn join switch couples about 0.4 fF from top to x, which adds to the bridge and makes
+* every lsb-array step about 0.3 % large. A small capacitor on x takes the ratio back.
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ about 8 fF, -0.1 lsb on the l16 step
 
 .ends bootstrap

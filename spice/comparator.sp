@@ -27,8 +27,8 @@ XIP fp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.4 nf=4 ad=2.9 as=4.35 
 XIN fn INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * first-stage load and reset
-XCFP fp VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 53 fF at tt sets the integration time and so the noise
-XCFN fn VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP fp VSS sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 $ about 30 fF, with about 15 fF of drawn wiring on fp, sets the integration time and so the noise; 5 um gave a 5.7 ns decision at ss_cold once drawn
+XCFN fn VSS sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 XRP fp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, clears the load well within the reset phase
 XRN fn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, clears the load well within the reset phase
 
@@ -65,34 +65,10 @@ XCB1 VDDA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 p
 XCB2 VDDA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB3 VDDA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire loads, removed when the comparator is drawn
-* The TOP exits leave the array's top edge 159 um apart, and the comparator sits midway above them.
-* Every route is met1 or met2 with neighbours on both sides.
-CWINP INP VSS 9f $ 90 um at 0.1 fF/um from the TOPP exit to the input pair
-CWINN INN VSS 9f
-CWTAIL tail VSS 2.5f $ 25 um at 0.1 fF/um across the cross-quad and the tail units
-CWFP fp VSS 2f $ 20 um at 0.1 fF/um to the load cap, reset switch and second-stage gate
-CWFN fn VSS 2f
-CWAP ap VSS 0.6f $ 6 um at 0.1 fF/um
-CWAN an VSS 0.6f
-CWXP xp VSS 1.2f $ 12 um at 0.1 fF/um over the latch, precharge and buffer
-CWXN xn VSS 1.2f
-CWYP yp VSS 0.8f $ 8 um at 0.1 fF/um
-CWYN yn VSS 0.8f
-CWSP sp VSS 0.3f $ 3 um at 0.1 fF/um
-CWSN sn VSS 0.3f
-CWOUTP OUTP VSS 8f $ 80 um at 0.1 fF/um to the logic's input buffer
-CWOUTN OUTN VSS 8f
-CWCLKC CLKC VSS 8f $ 80 um at 0.1 fF/um from the logic's clock buffer
-CWCLKB clkb VSS 2f $ 20 um at 0.1 fF/um to both reset switches
-CWPBIAS pbias VSS 3f $ 30 um at 0.1 fF/um from the filter to the tail units
-
 * power-down
 XPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter on vdda, drives one gate, long as the L=0.15 bin has a negative Eta0 at ss and ff
 XPDP pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, leaks little with PD at vddd below vdda
 XBU pbias pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, little leakage into pbias at ff_hot; the tail units off
-CWPD PD VSS 8f $ 80 um at 0.1 fF/um from the logic
-CWPDB pdb VSS 0.5f $ 5 um at 0.1 fF/um
 
 * wake assist
 * After power-down the filter caps start at VDDA, and their discharge through XRB pushes up to
@@ -100,6 +76,5 @@ CWPDB pdb VSS 0.5f $ 5 um at 0.1 fF/um
 * ASSIST is high an nmos shorts XRB, so pbias reaches IBIAS within tens of nanoseconds. ASSIST is
 * also high in power-down, where both ends sit at VDDA and the switch passes nothing.
 XMBA IBIAS ASSIST pbias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 kOhm at 0.5 V, its bin checks clean at ss -40 C and ff 125 C; placed last to keep the mismatch draws above
-CWAS ASSIST VSS 8f $ 80 um at 0.1 fF/um from the logic
 
 .ends
