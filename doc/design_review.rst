@@ -156,13 +156,13 @@ Findings 21 to 25 come from a review of the plan for the power-down mode and for
    * - 24
      - At +54 % of full scale a code within 1 LSB passes a VREF error of 3 mV, so a wake row there cannot see an unsettled reference. At ss_cold with the passives high VREF came within 0.5 mV 2.24 us after release, which puts a first VALID that waits for it near 3.1 us.
      - medium
-     - The wake bench converts at +90 % of full scale and prints the VREF error over the first valid conversion's windows and the analog settle time. For 32 clocks after release a wake assist bypasses the kickback filter's resistor and shorts the comparator's bias filter, whose discharge into the shared bias line had left VREF 0.583 mV off at the crossing ff_hot_passives_high.
+     - The wake bench converts at +90 % of full scale and prints the VREF error over the first valid conversion's windows and the analog settle time. For 24 clocks after release (32 before the comparator and the switches were drawn) a wake assist bypasses the kickback filter's resistor and shorts the comparator's bias filter, whose discharge into the shared bias line had left VREF 0.583 mV off at the crossing ff_hot_passives_high.
      - The wake bench's code_error_lsb (row wake_up), wake_us (row wake_up_time), vref_error_mv (project row wake_vref_error, 0.5 mV) and settle_us (printed) at every corner, and at the crossings in ``doc/crossings.md``.
    * - 25
      - The comparator's offset bench steps 0.64 mV and drives its inputs through 1 kOhm and 1.2 pF, so it cannot resolve a 0.5 mV layout row and drains most of any unequal clock coupling before the decision, while the converter's top plates float.
      - medium
      - The drawn comparator's own row finds its systematic offset by bisection to 0.05 mV, with the inputs held floating on about 1.2 pF through a switch that opens before CLKC, at 0.9 V and 0.5 V common mode.
-     - Not built: the comparator's own configuration with its planted layout fault.
+     - ``signoff/comparator.toml``, row comparator_systematic_offset on the extracted comparator at every corner (0.075, 0.025 and 0.225 mV at tt, ss_cold and ff_hot against 0.5 mV), with the planted fault clkc_one_input, a CLKC spur over the INP riser alone, which it reads as 1.175 to 1.875 mV.
 
 Findings 26 to 32 come from a review of the converter with power-down, which made a clean-clone CI run, plotted the wake records at every corner and ran the agreement and sampler decks at ss_cold with the input step moved. Findings 33 to 37 come from a review of the planned change to the weights and the wake-up, which ran the model with patched copies of the logic in Icarus and the logic alone through reset and power-down sequences.
 
@@ -198,13 +198,13 @@ Findings 26 to 32 come from a review of the converter with power-down, which mad
    * - 30
      - The wake-up count was 83 clocks (2.608 us) while VREF settled within 0.5 mV 0.97, 1.22 and 0.94 us after release, so 1.4 us of the defined wake-up was idle.
      - medium
-     - A wake-up timer of 51 clocks (1.608 us from a release 14 ns before the first edge). The bias generator's consumers mirror an output diode outside its loop, and a slew assist pulls IBIAS down from VDDA until it nears its operating point, so VREF settles within 0.5 mV 0.44, 0.72 and 0.25 us after release at tt, ss_cold and ff_hot.
+     - A wake-up timer of 51 clocks (1.608 us from a release 14 ns before the first edge). The bias generator's consumers mirror an output diode outside its loop, and a slew assist pulls IBIAS down from VDDA until it nears its operating point, so VREF settles within 0.5 mV 0.44, 0.72 and 0.25 us after release at tt, ss_cold and ff_hot. With the comparator and the switches drawn, whose larger kick into VREF left two windows over 0.5 mV around the end of ASSIST, ASSIST ends after 24 clocks and VREF settles 0.78, 0.78 and 0.84 us after release.
      - The wake bench's wake_us (row wake_up_time) and margin_us (project row wake_margin, 0.2 us) at every corner, and at the crossings in ``doc/crossings.md``.
    * - 31
      - The bootstrap's largest device voltage was 1.948 V against the 1.95 V of the kit's model range.
      - low
      - A 10 fF capacitor on the bootstrap's sample input after its poly resistor, XMVS widened to 2 um and XMZP narrowed to 0.5 um, which gives 1.939 V at worst over the three corners and the three crossings, at 1.71 and 1.89 V.
-     - The sampler bench at 1.71 and 1.89 V at every corner (project row device_stress), and on the drawn bootstrap once it is drawn.
+     - The sampler bench at 1.71 and 1.89 V at every corner (project row device_stress), on the drawn bootstrap since it was drawn: 1.934 V at worst over the corners and 1.933 V over the crossings.
    * - 32
      - A reset during the wake-up shortened it: RST_N low for 40 ns 0.2 us after release at ss_cold loaded the one-slot reset count, and the logic strobed 0.8 us after release with VREF at 420 mV.
      - medium

@@ -27,9 +27,9 @@ lappend lines "The three sign-off corners do not reach every combination that th
 process and passive ranges allow. Each block's shortest bench, the dc deck and the wake deck were run\
 once at the first three points below with `make crossings` (configuration crossings/adc.toml, no\
 mismatch), and the wake deck alone at the fourth, where a power-down level from VDDD meets the VDDA\
-domain. The rows and their status are those of signoff's own tables. The dc, wake and dac_weights\
-benches simulate the extracted DAC array with the other blocks from their schematics, and signoff's\
-status then reads 'on the schematic' all the same. A missing table means that the run did not finish,\
+domain. The rows and their status are those of signoff's own tables. Every transistor bench\
+simulates the drawn DAC array, comparator and bootstraps as extracted, with the other blocks from\
+their schematics, and signoff's status then reads 'on the schematic' all the same. A missing table means that the run did not finish,\
 and counts as a failure. Six rows are held at tt alone in signoff/adc.toml (function_tt,\
 linearity_tt, power, buffer_power, dc_analysis_time and power_down_current), but `signoff sim\
 --corner` judges them at each point all the same. A miss of one of them here is printed and counted\

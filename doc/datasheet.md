@@ -62,11 +62,11 @@ The aperture delay runs from the clock pin's mid-supply crossing, through the in
 
 | Corner | -90 % | 0 % | +90 % | Spread | Unit |
 |---|---|---|---|---|---|
-| tt | 1.3590 | 1.3597 | 1.3590 | 0.0007 | ns |
-| ss_cold | 1.4156 | 1.4182 | 1.4156 | 0.0026 | ns |
-| ff_hot | 1.2168 | 1.2153 | 1.2169 | 0.0016 | ns |
+| tt | 1.4219 | 1.4226 | 1.4219 | 0.0007 | ns |
+| ss_cold | 1.5003 | 1.5029 | 1.5003 | 0.0026 | ns |
+| ff_hot | 1.2683 | 1.2660 | 1.2684 | 0.0024 | ns |
 
-The spread over the input range is at most 2.6 ps, which moves a sample of the -1 dBFS sine at 999.3 kHz by under 0.01 LSB. The figures are schematic figures with estimated wire loads.
+The spread over the input range is at most 2.6 ps, which moves a sample of the -1 dBFS sine at 999.3 kHz by under 0.01 LSB. The figures are on the extracted switch, comparator and array. They are 50 to 85 ps longer than on the schematics, because the drawn sample inverter and its input node carry about 6 and 5 fF against estimates under 1 fF.
 
 ## Power-down
 
@@ -78,10 +78,10 @@ PD high turns off every bias of the converter. It acts on the analog blocks dire
 | bias_gen | pg, IBIAS and the slew-assist sense node at VDDA and NB at VSS, with the start-up's pull-down path opened |
 | ref_ota | tail and sinks off, OUT at VSS, first-stage output X1 at VDDA |
 | ref_follower | GATE and G2 at VSS, so both followers are off and VREF falls to VSS |
-| comparator | local bias line pbias at VDDA, tail off; ASSIST shorts the bias filter for 32 clocks after release |
+| comparator | local bias line pbias at VDDA, tail off; ASSIST shorts the bias filter for 24 clocks after release |
 | bootstrap, dac_switches | static, as in reset |
 
-A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 32 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly, and shorts the comparator's bias filter. The bias generator's consumers mirror an output diode outside its loop, and a slew assist pulls IBIAS down from VDDA until it nears its operating point, so the bias line is back within about 0.2 us.
+A conversion under way when PD rises is dropped and gets no VALID. The release is synchronised to CLK by two flip-flops, and the converter starts converting on the third rising edge after it, while the analog blocks restart at the release itself. For its first 24 clocks ASSIST bypasses the resistor of the kickback filter, so the main follower's gate and VREF charge quickly, and shorts the comparator's bias filter. The bias generator's consumers mirror an output diode outside its loop, and a slew assist pulls IBIAS down from VDDA until it nears its operating point, so the bias line is back within about 0.2 us.
 
 The wake-up is a timer of 51 clocks from the first rising CLK edge after PD falls. Only PD loads it, and it counts on the logic's clock whatever RST_N does. ASSIST follows the same timer, and a conversion whose sampling ends while the timer runs is converted but never strobed. On a plain release the first VALID follows the 51st clock, and carries the conversion sampled on the edge 38 clocks after the first one. A reset during the wake-up re-phases the conversions but neither stops nor reloads the timer, so the first VALID never comes earlier, and a reset in normal operation gives its first VALID on the 18th edge as before. Because the timer is defined only once PD has been high, the converter must power up with PD high.
 
@@ -89,54 +89,54 @@ The wake-up is a timer of 51 clocks from the first rising CLK edge after PD fall
 |---|---|
 | Wake-up time | 51 clocks from the first rising CLK edge after PD falls to the edge that raises VALID, 1.594 us at 32 MHz, plus the time from the release to that first edge |
 | First VALID after wake-up | carries the third conversion after the release, sampled on the edge 38 clocks (1.19 us) after the first edge; the two before it are converted but not strobed |
-| ASSIST | high in power-down and for 32 clocks after the first edge (1.0 us), whatever RST_N does |
+| ASSIST | high in power-down and for 24 clocks after the first edge (0.75 us), whatever RST_N does |
 | RST_N during power-down or wake-up | the logic stays held or re-phases its conversions; the wake-up counts from the release of PD, and no conversion sampled before it ends is strobed |
 
-The figures below come from the wake bench, a whole-converter deck on transistors with the extracted array, and from the flow's power report, in the run named under Sources. The wake bench converts +90 % of full scale, holds PD high for 2.5 us with CLK running, and releases it in the low half of a clock cycle, 14 ns before the first rising edge.
+The figures below come from the wake bench, a whole-converter deck on transistors with the extracted array, comparator and switches, and from the flow's power report, in the run named under Sources. The wake bench converts +90 % of full scale, holds PD high for 2.5 us with CLK running, and releases it in the low half of a clock cycle, 14 ns before the first rising edge.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Unit | Specification |
 |---|---|---|---|---|---|---|
 | Wake-up time, PD release to the first VALID | extracted | 1.608 | 1.608 | 1.608 | us | at most 3 |
 | First code after wake-up against the code before power-down | extracted | 0 | 0 | 0 | LSB | within 1 |
-| VREF error over the first valid conversion's integration windows | extracted | 0.111 | 0.063 | 0.227 | mV | project budget 0.5 |
-| VREF within 0.5 mV of its value before power-down, from the release | extracted | 0.436 | 0.717 | 0.248 | us | printed |
-| Margin from that settling to the first valid conversion's first window | extracted | 0.781 | 0.500 | 0.969 | us | project budget 0.2 |
-| VDDA current in power-down | extracted | 0.0042 | 0.0012 | 2.25 | uA | at most 1 at tt, project budget 5 at every corner |
-| VDDD current of the logic in power-down, CLK at 32 MHz | routed logic, tt Liberty | 13.8 | | | uA | estimate |
+| VREF error over the first valid conversion's integration windows | extracted | 0.180 | 0.134 | 0.292 | mV | project budget 0.5 |
+| VREF within 0.5 mV of its value before power-down, from the release | extracted | 0.780 | 0.780 | 0.842 | us | printed |
+| Margin from that settling to the first valid conversion's first window | extracted | 0.437 | 0.437 | 0.375 | us | project budget 0.2 |
+| VDDA current in power-down | extracted | 0.0044 | 0.0013 | 2.25 | uA | at most 1 at tt, project budget 5 at every corner |
+| VDDD current of the logic in power-down, CLK at 32 MHz | routed logic, tt Liberty | 13.6 | | | uA | estimate |
 
-The VDDA current is the average over the last 0.5 us of power-down, taken from the transient. The logic runs in d_cosim and draws no current in simulation, so its figure is an estimate from the flow's power report on the routed block with the kit's tt Liberty at 1.8 V: both clock gates shut, every input at rest, and the clock tree ahead of the gates, the gates and the release synchroniser switching at 32 MHz (24.9 uW, of which 1.8 nW is leakage). At the crossings of the ranges the VDDA current is up to 2.25 uA at 125 C (ff_hot_split_supply), the VREF error of the first valid conversion up to 0.448 mV at ff, 125 C and 1.71 V with resistors and capacitors high, and VREF settles at most 0.780 us after release, 0.437 us before the first valid conversion's first window, at ff_hot_split_supply. The wake deck at 28.8 and 35.2 MHz, and with RST_N low for 40 ns 0.2 us after the release, gave the quiet code with margins of at least 0.426 us (doc/crossings.md).
+The VDDA current is the average over the last 0.5 us of power-down, taken from the transient. The logic runs in d_cosim and draws no current in simulation, so its figure is an estimate from the flow's power report on the routed block with the kit's tt Liberty at 1.8 V: both clock gates shut, every input at rest, and the clock tree ahead of the gates, the gates and the release synchroniser switching at 32 MHz (24.5 uW, of which 1.8 nW is leakage). At the crossings of the ranges the VDDA current is up to 2.25 uA at 125 C (ff_hot_split_supply), the VREF error of the first valid conversion up to 0.335 mV and the least margin 0.375 us, both at ff, 125 C and 1.71 V (ff_hot_low_supply). At ff, 125 C and 1.71 V with resistors and capacitors high the wake deck stopped in the simulator 77 ns after the release and gave no figures. The wake deck at 28.8 and 35.2 MHz, and with RST_N low for 40 ns 0.2 us after the release, gave the quiet code with margins of at least 0.398 us (doc/crossings.md).
 
 ![Power-down and release at tt](wake.png)
 
 ## Electrical characteristics
 
-The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 125 C, resistors and capacitors low). Minimum and maximum are the least and greatest of the three corners. The source column says where each figure comes from: "extracted" is the drawn DAC array as extracted by Magic, with every other block from its schematic on transistors; "schematic" is transistors from the schematics alone; "model" is the real-number model on block runs of the same corner. Every figure was made by the `signoff run signoff/adc.toml` named under Sources.
+The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 125 C, resistors and capacitors low). Minimum and maximum are the least and greatest of the three corners. The source column says where each figure comes from: "extracted" is transistors with every drawn cell in the bench (DAC array, comparator, bootstrap) as extracted by Magic and every other block from its schematic, with the estimated wires between blocks; "model" is the real-number model on block runs of the same corner. Every figure was made by the `signoff run signoff/adc.toml` named under Sources.
 
 | Parameter | Source | Min | tt | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS at 999.3 kHz | model | 59.30 | 60.18 | 60.18 | dB | at least 55 at the worst corner, 58 at tt (stretch); project 59 at every corner |
-| Model against transistor codes, three inputs | model, extracted | 1 | 1 | 1 | LSB | at most 2 |
-| Model against transistor codes, ten conversions of the -1 dBFS sine, model fed the pin voltages | model, extracted | 1 | 1 | 1 | LSB | project 2 |
-| Largest step against its weight, LSB of a least-squares fit at the corner | extracted | 0.032 | 0.042 | 0.190 | LSB | project 0.2 |
-| INL of six DC inputs against their fitted line | extracted | 0.54 | 0.54 | 1.17 | LSB | at most 3 at tt, 4 at every corner |
-| Gain error against +-VREF | extracted | -11.4 | -10.0 | -9.0 | % | reported |
-| Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 2 | LSB | at most 3 |
+| SNDR, -1 dBFS at 999.3 kHz | model | 59.22 | 60.09 | 60.09 | dB | at least 55 at the worst corner, 58 at tt (stretch); project 59 at every corner |
+| Model against transistor codes, three inputs | model, extracted | 1 | 1 | 2 | LSB | at most 2 |
+| Model against transistor codes, ten conversions of the -1 dBFS sine, model fed the pin voltages | model, extracted | 0 | 1 | 1 | LSB | project 2 |
+| Largest step against its weight, LSB of a least-squares fit at the corner | extracted | 0.029 | 0.029 | 0.165 | LSB | project 0.2 |
+| INL of six DC inputs against their fitted line | extracted | 0.31 | 0.54 | 1.17 | LSB | at most 3 at tt, 4 at every corner |
+| Gain error against +-VREF | extracted | -12.3 | -11.0 | -9.7 | % | reported |
+| Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 1 | LSB | at most 3 |
 | Analog supply power, converting | extracted | 0.69 | 0.84 | 1.03 | mW | at most 1.2 at tt |
-| Aperture delay, clock pin to the held value, 0 % of full scale | schematic | 1.215 | 1.360 | 1.418 | ns | stated |
-| Comparator offset, sigma of 30 samples | schematic | | 4.88 | | mV | at most 8 (5 stretch) |
-| Comparator noise, input-referred, .noise estimate | schematic | 94 | 145 | 231 | uV rms | project budget 450 |
-| Comparator decision, 0.1 LSB at 0.50 V common mode | schematic | 1.47 | 2.44 | 4.30 | ns | project budget 5 |
-| Reference buffer phase margin | schematic | 87.5 | 89.6 | 90.6 | deg | at least 55 |
-| Start-up, VREF within 1.5 mV after a 1 us supply ramp | schematic | 1.56 | 1.97 | 2.39 | us | at most 5 |
-| Least MSB-array redundancy | extracted | 30.86 | 30.98 | 31.10 | LSB | at least 0 |
-| Binary LSB-array excess | extracted | 0.009 | 0.012 | 0.013 | LSB | at most 0.5 |
-| VREF error over the comparator's integration windows | extracted | 0.08 | 0.11 | 0.18 | mV | project budget 0.5 |
-| Sampling switch gate drive while tracking | schematic | 1.50 | 1.56 | 1.58 | V | project budget 1.4 |
-| Largest bootstrap device voltage, VDDA 1.71 and 1.89 V | schematic | 1.827 | 1.939 | 1.939 | V | project budget 1.95 |
-| Reference buffer power | schematic | 0.62 | 0.74 | 0.89 | mW | project budget 0.75 at tt |
-| Differential full scale (dac_weights) | extracted | 705.3 | 718.7 | 727.9 | mV peak | |
+| Aperture delay, clock pin to the held value, 0 % of full scale | extracted | 1.266 | 1.423 | 1.503 | ns | stated |
+| Comparator offset, sigma of 30 samples | extracted | | 5.18 | | mV | at most 8 (5 stretch) |
+| Comparator noise, input-referred, .noise estimate | extracted | 102 | 154 | 239 | uV rms | project budget 450 |
+| Comparator decision, 0.1 LSB at 0.50 V common mode | extracted | 1.96 | 2.66 | 4.51 | ns | project budget 5 |
+| Reference buffer phase margin | extracted | 87.5 | 89.6 | 90.6 | deg | at least 55 |
+| Start-up, VREF within 1.5 mV after a 1 us supply ramp | extracted | 1.56 | 1.97 | 2.39 | us | at most 5 |
+| Least MSB-array redundancy | extracted | 30.81 | 30.88 | 30.97 | LSB | at least 0 |
+| Binary LSB-array excess | extracted | 0.008 | 0.008 | 0.009 | LSB | at most 0.5 |
+| VREF error over the comparator's integration windows | extracted | 0.17 | 0.22 | 0.35 | mV | project budget 0.5 |
+| Sampling switch gate drive while tracking | extracted | 1.49 | 1.54 | 1.56 | V | project budget 1.4 |
+| Largest bootstrap device voltage, VDDA 1.71 and 1.89 V | extracted | 1.816 | 1.934 | 1.934 | V | project budget 1.95 |
+| Reference buffer power | extracted | 0.62 | 0.74 | 0.89 | mW | project budget 0.75 at tt |
+| Differential full scale (dac_weights) | extracted | 697.4 | 711.8 | 721.8 | mV peak |  |
 
-The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The model uses that estimate and says so in its output. Blocks that are not drawn carry estimated wire loads on their nets (README, Estimated wire loads).
+The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The model uses that estimate and says so in its output. Blocks that are not drawn carry estimated wire loads on their nets (README, Estimated wire loads). The comparator, the gate drive, the tracking error, the aperture delay and the device voltages of the switch moved from schematic to extracted figures with the drawing of those cells, as did every figure of the whole converter.
 
 ## Model
 
@@ -153,7 +153,7 @@ dac_weights converts on the extracted array with the samplers, switches, compara
 
 The model samples its pins at the aperture delay of its corner (Timing), between the testbench's updates of a continuous input. The moving-input agreement feeds it the pin voltages recorded in the transistor run of the same sine.
 
-The logic's weights of 385 and 257 for the first two decisions lifted the model's SNDR from 58.53, 60.05 and 57.47 dB (weights 384 and 256, run of commit 2775456) to 60.18, 59.95 and 59.30 dB at tt, ss_cold and ff_hot. With its noise set to zero (comparator noise and kT/C) the model gives 60.85, 60.25 and 60.83 dB on the same block runs, so the noise costs 0.7, 0.3 and 1.5 dB. Over the model's own 100 capacitor-mismatch draws at tt (doc/model_mismatch.md) the worst draw gives 59.70 dB, the 10th percentile 59.93 dB and the median 60.07 dB, against 57.44, 57.97 and 58.48 dB with the weights 384 and 256 (record of commit c577720). Its code-density linearity at tt is a DNL from -0.14 to +0.14 LSB and an INL within 0.18 LSB, with no missing code (doc/model_density.md), against -0.11 to +0.60 LSB and 0.59 LSB with the weights 384 and 256.
+The logic's weights of 385 and 257 for the first two decisions lifted the model's SNDR from 58.53, 60.05 and 57.47 dB (weights 384 and 256, run of commit 2775456) to 60.18, 59.95 and 59.30 dB at tt, ss_cold and ff_hot (run of commit 131e78b, comparator and switches from their schematics), and the model gives 60.09, 60.05 and 59.22 dB on the block runs of the drawn cells. With its noise set to zero (comparator noise and kT/C) the model gave 60.85, 60.25 and 60.83 dB on the block runs of commit 131e78b, so the noise cost 0.7, 0.3 and 1.5 dB there. That run was not repeated on the drawn cells. Over the model's own 100 capacitor-mismatch draws on the tt block runs of commit 131e78b (doc/model_mismatch.md) the worst draw gives 59.70 dB, the 10th percentile 59.93 dB and the median 60.07 dB, against 57.44, 57.97 and 58.48 dB with the weights 384 and 256 (record of commit c577720). Its code-density linearity on the same block runs is a DNL from -0.14 to +0.14 LSB and an INL within 0.18 LSB, with no missing code (doc/model_density.md), against -0.11 to +0.60 LSB and 0.59 LSB with the weights 384 and 256.
 
 ![Model output spectrum at tt](spectrum.png)
 
@@ -163,20 +163,39 @@ The logic's weights of 385 and 257 for the first two decisions lifted the model'
 
 ![DC codes at tt](dc_codes.png)
 
-The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale gave the codes 52, 235, 419, 604, 788 and 971 at tt on transistors with the extracted array.
+The six DC inputs at -90, -54, -18, +18, +54 and +90 % of the nominal full scale gave the codes 47, 232, 418, 605, 791 and 976 at tt on transistors with the extracted array, comparator and switches.
 
 ## Logic
 
-sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/), with the flow's own Verilog front end, which maps the logic to 51 reset flops and 10 set flops of the kit (dfrtp and dfstp). The clock of every flip-flop but the release synchroniser passes one kit clock gate (sky130_fd_sc_hd__dlclkp_1), and CLKC is ~CLK through a second one, enabled by the window register, so CLKC cannot glitch whatever the clock tree's skew. CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 4.497 and 0.443 ns at the slow corner (ss_n40C_1v60) and 6.599 and 0.209 ns at the fast corner (ff_n40C_1v95), with a 5 % derate. The routed netlist of the run named under Sources, simulated with the kit's functional cell models in a copy of the logic testbench that reads the two counts as numbers, passed its 338 checks once outside CI.
+sar_logic is synthesised and routed by the kit's stock OpenROAD flow for sky130hd (flow/), with the flow's own Verilog front end, which maps the logic to 51 reset flops and 10 set flops of the kit (dfrtp and dfstp). The clock of every flip-flop but the release synchroniser passes one kit clock gate (sky130_fd_sc_hd__dlclkp_1), and CLKC is ~CLK through a second one, enabled by the window register, so CLKC cannot glitch whatever the clock tree's skew. CLKC is a generated clock on its port. The routed block has no routing violation, and worst setup and hold slacks of 4.439 and 0.202 ns at the slow corner (ss_n40C_1v60) and 6.581 and 0.177 ns at the fast corner (ff_n40C_1v95), with a 5 % derate. The routed netlist of the run named under Sources, simulated with the kit's functional cell models in a copy of the logic testbench that reads the two counts as numbers, passed its 338 checks once outside CI.
 
 ## Layout
 
+The DAC array, the comparator and the bootstrapped switch are drawn by Magic Tcl scripts from the kit's device generators, and every converter bench simulates them as extracted by Magic. The other blocks are simulated from their schematics, with estimated wire loads, and the wires between blocks are estimated in one cell (routes).
+
+| Cell | Size | Area | Checks |
+|---|---|---|---|
+| dac_array | 204.3 x 69.4 um | 14,176 um2 | DRC, LVS, array_weights (`signoff run signoff/dac.toml`) |
+| comparator | 49.4 x 41.9 um | 2,070 um2 | DRC, LVS, systematic offset (`signoff run signoff/comparator.toml`) |
+| bootstrap, placed twice | 18.3 x 34.9 um | 637 um2 each | DRC, LVS, gate drive and tracking (`signoff run signoff/bootstrap.toml`) |
+| reference buffer capacitors, not drawn | | about 8,400 um2 | 7,600 um2 of MIM plates with their spacing |
+
+Together these cells and capacitors take about 25,900 um2 before routing, without the logic, the DAC switches and the buffer's transistors.
+
 ![DAC array](dac_array.png)
 
-The array occupies 204.3 x 69.4 um (14,176 um2), with 994 fF of extracted wiring, and is DRC clean in Magic and the kit's KLayout deck and LVS clean (`signoff run signoff/dac.toml`). Every MSB unit sits in its own cell of a grounded met4 grid and TOP is joined in met5 above it, so the largest distance of an MSB group's step from its share of the M12 step is 0.012 to 0.015 LSB on the extracted array alone (array_weights, project limit 0.05 LSB).
+Every MSB unit of the array sits in its own cell of a grounded met4 grid and TOP is joined in met5 above it, so the largest distance of an MSB group's step from its share of the M12 step is 0.012 to 0.015 LSB on the extracted array alone (array_weights, project limit 0.05 LSB), with 994 fF of extracted wiring.
+
+![Comparator](comparator.png)
+
+The comparator's input pair is a common-centroid cross-quad (A B B A over B A A B) of 5 um lvt fingers with a dummy at each end of each row, on one tail node. The stages from the load capacitors up are mirrored about the vertical axis, INP and INN rise in met3 outside the dummies' VDDA straps, and CLKC runs on the axis between xp and xn, crossing neither input. Its systematic offset without mismatch, found by bisection to 0.05 mV with the inputs floating on 1.2 pF, is 0.075, 0.025 and 0.225 mV at tt, ss_cold and ff_hot (the same at 0.9 V and 0.5 V common mode within 0.05 mV). A CLKC spur over the INP riser alone, planted as a fault, moves it to 1.175 to 1.875 mV.
+
+![Bootstrap](bootstrap.png)
+
+The bootstrap's boost capacitor has its met3 bottom plate on Q and its top plate on P, which a via stack joins to XMCH and XMPG in their own n-well. The boosted gate G is one short met1 run on the devices' far side from TOP, with 0.18 fF to TOP. An 8 fF capacitor on X (XCX) offsets the 0.4 fF that the join switch couples from TOP to X, which would otherwise add to the bridge.
 
 ## Sources
 
-The electrical characteristics, the aperture delays, the power-down figures, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from `signoff run signoff/adc.toml` on commit 131e78b (2026-12-25), which ended in SIGNOFF PASS. The noise-free SNDR figures come from the model run by hand on that run's block runs with its noise parameters set to zero, and the routed netlist's 338 checks from a copy of the logic testbench run by hand on that run's routed netlist. The figures named against commit 2775456 come from the signoff run of that commit. The crossings come from `make crossings` on commit 131e78b. The layout figures come from `signoff run signoff/dac.toml` on the array of commit 1d13a78, which later commits keep. The mismatch and code-density records were made by scripts/model_sweeps.tcl on the block runs at tt of the run of 131e78b.
+The electrical characteristics, the aperture delays, the power-down figures, the model's SNDR and agreement, the logic bench (0 failures, 0 unknown outputs) and the flow's figures come from the whole `signoff run signoff/adc.toml` of the clean-clone CI run of commit c92b6f7 (2026-12-25), which ended in SIGNOFF PASS, and the cells' own rows from `signoff run` of comparator.toml and bootstrap.toml in the same CI run. The routed netlist's 338 checks come from a copy of the logic testbench run by hand on that run's routed netlist. The figures named against commits 2775456 and 131e78b come from the signoff runs of those commits, where the comparator and the switches were schematics with estimated wire loads. The noise-free SNDR figures come from the model run by hand on the block runs of commit 131e78b with its noise parameters set to zero. The crossings come from `make crossings` on commit c92b6f7. The array's layout figures come from `signoff run signoff/dac.toml` on the array of commit 1d13a78, which later commits keep. The mismatch and code-density records were made by scripts/model_sweeps.tcl on the block runs at tt of the run of 131e78b.
 
-The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout picture by `make layout-png` (scripts/layout_png.py) from the built GDS.
+The plots are made by `make plots` (scripts/plots.tcl) from that run, and the layout pictures by `make layout-png` (scripts/layout_png.py) from the built GDS.

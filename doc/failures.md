@@ -261,3 +261,47 @@ At the crossing ff_hot_passives_high the wake deck read a VREF error of 0.583 mV
 ### Bias line too slow for a 51-clock wake-up
 
 A wake-up of 51 clocks puts the first valid conversion's first integration window about 1.2 us after the release, and the project row wake_margin wants VREF settled 0.2 us before it. On commit 2775456 VREF settled 0.749, 0.717 and 0.936 us after release at tt, ss_cold and ff_hot, and 1.78 us at the crossing ff_hot_passives_high. The comparator's filter capacitors, shorted onto IBIAS by ASSIST, sat on the bias loop's own gate line, and the loop's gain left about a third of its diode's conductance to discharge them, so the line took about 0.4 us at ff_hot and the OTA's offset followed its current. An output diode outside the loop alone, with one unit of sink, took about 1 us to pull the capacitors down and gave 2.217 us at ss_cold. A slew assist sensing IBIAS with a whole-unit pmos stopped short of the operating point and gave 0.87 us at ss_cold. An estimated 10 fF on the PD line stopped the wake deck with "timestep too small", and the estimate is now 8 fF. The fix is the output diode with a slew assist that senses IBIAS with a quarter-unit pmos against 0.2 of a unit, so it pulls the line down only until it nears its operating point: 0.436, 0.717 and 0.248 us at the three corners, and at most 0.780 us at the crossings, at ff_hot_split_supply (signoff run and make crossings on commit 1ed2c2f).
+
+## Comparator and bootstrap layout
+
+### Rule errors of the first drawn cells
+
+The first comparator script drew its vias as large as their landing pads and gave 974 via.5a, 353 via2.4a and 108 met3.4 errors in Magic. The cuts of via1, via2 and via3 are now 0.26, 0.28 and 0.32 um inside pads of 0.32, 0.38 and 0.4 um. The generator's gate contacts on devices up to L = 0.4 um are below the met1 minimum area when nothing lands on them (102 met1.6 errors), so every unused one is grown 0.07 um away from the channel. Devices that abut on a shared guard ring put two contact grids out of step on the ring (50 licon.2 errors in the bootstrap), so the right-hand device of each abutted pair draws no ring contacts (glc 0), and in the comparator the filter capacitors stand 0.74 um apart and the reset switch 0.6 um off the gain pair. The load capacitor's capm came within 1.34 um of the end of the INP riser (capm.11) until both load capacitors moved outward.
+
+### Nets joined only through a well
+
+LVS found the gate of XCB3 open, because the pbias riser stopped 0.6 um short of its contact, and found the power-down pfets' n-well and the tail row joined to VDDA only through the well, because the filter capacitors' ring metal stops short of the corners. A met1 strap along the capacitor column now joins both VDDA rails, and XBU's source is bridged to its ring.
+
+### Bias resistor short in one snake
+
+The generator's 5 x 19 um snake of the comparator's 95 um filter resistor extracts as l = 91.36 um, because the bends count less than their length. The resistor is drawn as five straight 19 um bars joined in metal, which LVS merges into the schematic's one device. At tt the five bars simulate 109.1 kOhm against 106.2 kOhm for one piece, because of each bar's end resistance.
+
+### Clock coupling unequal on the latch
+
+The first track order above the latch put CLKC beside xp only, with 1.14 fF from CLKC to xp against 0.62 fF to xn. The tracks now run OUTP, xp, CLKC, xn, OUTN, and every riser and drain stub crosses the same tracks on both halves, which gives 0.93 and 0.97 fF and 10.14 and 10.15 fF on xp and xn.
+
+### Comparator decision over 5 ns once drawn
+
+The extracted comparator decided in 5.74 ns at ss_cold and 0.5 V common mode against the specification's 5 ns, up from 4.30 ns on the schematic. fp and fn carry about 15 fF of drawn wiring and junctions against the 2 fF estimate, and the latch nodes about 10 fF against 1.2 fF. A 4 um load capacitor gave 4.82 ns and a 3.5 um one 4.42 ns, at 229 and 242 uV of noise at ff_hot. The load capacitors are now 3.7 um, which gives 4.53 ns and 239 uV (signoff sim of comparator_noise on the extracted cell).
+
+### Bootstrap strips coupled along their length
+
+The first bootstrap drew met1 over the whole length of every source and drain strip, which gave 4.86 fF on the boosted gate, 1.40 fF from G to P and 1.45 fF from TOP to VIN. The met1 now covers only the contacted part of each strip, which gives 3.62, 0.94 and 0.68 fF. The gate drive at tt is 1.541 V against 1.561 V on the schematic, mainly from the well of XMCH and XMPG on P and the capacitor plates' own parasitics, and the SI and SAMPLEB nodes carry about 5 and 6.5 fF against estimates below 1 fF, which delays the aperture by about 60 ps.
+
+### Input steps read as DAC steps
+
+With the drawn bootstrap, dac_weights read the first two steps of the N side 0.1 LSB apart from the P side at every corner, and weight_residual rose to 0.259 LSB at ss_cold against the project's 0.2 LSB. The bench set each input 12 ns after the sample edge of the conversion before, so the step to +90 % of full scale fell in the first decisions of a measured conversion, and the switch's drawn 0.68 fF from TOP to VIN carried it into the held top plate. With that capacitor taken out of the extracted netlist by hand the two sides agreed again. The inputs are now set half a period into their own conversion's tracking, which gives 0.021, 0.154 and 0.062 LSB at tt, ss_cold and ff_hot (signoff sim of dac_weights).
+
+### LSB-array steps large once the switch was drawn
+
+The drawn bootstrap put 0.44 fF between TOP and X, mostly inside the join switch XMX, and that capacitance adds to the bridge. The L16 step came out 0.1 LSB over its weight at every corner (0.22 LSB at ss_cold) and the bridge ratio error went from -0.11 % to -0.45 % at tt. Without the X exit's met1 run the coupling is still 0.29 fF, so the run stays and an 8 fF capacitor on X (XCX) takes the ratio back: -0.04 to +0.15 % over the corners, and the L16 step within 0.06 LSB of its weight.
+
+### VREF kick doubled by the drawn comparator
+
+The drawn comparator doubled the VREF error over the integration windows at ff_hot, from 0.18 to 0.37 mV. The dc deck at ff_hot gave 0.368 mV with only the comparator drawn and 0.181 mV with only the bootstrap drawn. With the couplings from INP and INN to fp and fn taken out of the extracted netlist by hand it gave 0.263 mV, with those to the tail 0.348 mV and with the one between the inputs 0.352 mV. A bare input finger alone extracts 0.15 fF from drain to gate. In the wake bench, windows that had sat near 0.3 mV crossed 0.5 mV: the window after the M12 step of the second conversion after release and the last two windows just after ASSIST fell at 1.0 us. With the wake-up of 51 clocks, wake_margin fell to 0.156 us at ff_hot (signoff run) and to 0 at the crossing ff_hot_low_supply (signoff sim of wake).
+
+The first attempt was the cell as drawn (0.156 us at ff_hot). The second moved the INP and INN risers outside the dummies' VDDA straps, which took the coupling from INP to fp from 1.62 to 1.10 fF but left the settle time at 1.061 us and the margin at 0.156 us (VREF error 0.349 mV). The third, which stands, ends ASSIST after 24 clocks (0.75 us) instead of 32, so the disturbance of its falling edge has passed 0.47 us before the first valid conversion. The margin is then 0.375 us at ff_hot and at ff_hot_low_supply and 0.437 us at tt (signoff sim of wake).
+
+### Wake deck stopped at a crossing with drawn cells
+
+At the crossing ff_hot_passives_high the wake deck stopped 77 ns after the release with "time reversal in Icarus Shim VPI", with ASSIST at 32 clocks and at 24 alike. The first conversions after release decide on a bias that is still coming up, and their slow comparator edges reach the logic's input bridge. Breakpoints every 50 ps for 200 ns after the release, from a guard source that loads nothing, let that run through (margin 0.75 us, 654 s of analysis time), but the ff_hot corner then stopped on "timestep too small" at the same instant, 77 ns after the release, where it had run through without the guard. The guard is not kept, and the crossing ff_hot_passives_high has no wake figures (doc/crossings.md).
