@@ -172,4 +172,4 @@ The sign-off tool `signoff` must be installed. The project judges nothing itself
 | `make plots` | draws the datasheet's plots from the last whole signoff run |
 | `make check` | the test command: the measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, then the pending list |
 
-A whole `bash .ci/run` (a clean build and `make check`) took 42 min 43 s of wall time and 186 CPU minutes on 8 cores in a fresh clone of commit c92b6f7 with an empty HOME, on 2026-12-25, while `make crossings` shared the machine. It ended in SIGNOFF PASS for adc.toml (spec group 1670 s, four planted faults 808 s), bootstrap.toml, comparator.toml and dac.toml, and the pending list that CI prints is empty. The figures of the tables above come from that run. While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
+A whole `bash .ci/run` (a clean build and `make check`) took 42 min 43 s of wall time and 186 CPU minutes on 8 cores in a fresh clone of commit c92b6f7 with an empty HOME, on 2026-12-25, while `make crossings` shared the machine. It ended in SIGNOFF PASS for adc.toml (spec group 1670 s, four planted faults 808 s), bootstrap.toml, comparator.toml and dac.toml, and the pending list that CI prints is empty. The figures of the tables above come from that run. The same CI in a fresh clone of commit 1270b09, which changes only documents and row descriptions, took 39 min 17 s and 182 CPU minutes with nothing else running, ended in SIGNOFF PASS for all four configurations with an empty pending list, and gave the same figures, the dc deck's analysis time at tt aside (196.2 s). While designing, one bench runs at one corner with `signoff sim signoff/adc.toml BENCH --corner tt`.
