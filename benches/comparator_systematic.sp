@@ -9,7 +9,6 @@ comparator systematic offset by bisection, inputs floating on the hold capacitor
 .param period=31.25n delay=10n edge=1n
 .csparam halfvddd={vddd/2}
 .csparam tread={delay+period/2-2n}
-.csparam topen={delay-2n}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -105,7 +104,7 @@ foreach level 0.9 0.5
   end
 end
 
-if $complete = 1
+if $complete
   echo "offset_mv = $worst"
 end
 .endc
