@@ -13,7 +13,7 @@ RIN REF0 VREF_IN 1k
 * bias, with the comparator held in reset as its load
 XBIAS VDDA 0 0 IBIAS bias_gen
 VCMPSUP VDDA VDDA_CMP 0
-XCMP VDDA_CMP 0 0 0 IBIAS 0 CMP CMP CMPOUTP CMPOUTN comparator
+XCMP VDDA_CMP 0 0 0 IBIAS 0 0 CMP CMP CMPOUTP CMPOUTN comparator
 VCMP CMP 0 0.9
 
 XBUF VDDA 0 0 0 IBIAS VREF_IN VREF refbuf

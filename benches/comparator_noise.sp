@@ -40,7 +40,7 @@ rinn inns inn 1k
 cinp inp 0 1.2p
 cinn inn 0 1.2p
 
-xdut vdda 0 0 0 ibias clkc inp inn outp outn comparator
+xdut vdda 0 0 0 ibias 0 clkc inp inn outp outn comparator
 xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_2
 
@@ -52,7 +52,7 @@ cdacnz vrefnz 0 2.5p
 xclknz vddd 0 0 vddd vddd clknz sky130_fd_sc_hd__buf_2
 vnzp nzinp 0 dc {cm} ac 1
 vnzn nzinn 0 dc {cm}
-xnz vdda 0 0 0 ibiasnz clknz nzinp nzinn nzoutp nzoutn comparator
+xnz vdda 0 0 0 ibiasnz 0 clknz nzinp nzinn nzoutp nzoutn comparator
 xnzloadp nzoutp 0 0 vddd vddd nzloadp sky130_fd_sc_hd__buf_2
 xnzloadn nzoutn 0 0 vddd vddd nzloadn sky130_fd_sc_hd__buf_2
 

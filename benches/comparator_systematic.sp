@@ -36,7 +36,7 @@ sinn inns inn hold 0 hold_switch
 cinp inp 0 1.2p
 cinn inn 0 1.2p
 
-xdut vdda 0 0 0 ibias clkc inp inn outp outn comparator
+xdut vdda 0 0 0 ibias 0 clkc inp inn outp outn comparator
 xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_2
 

@@ -100,7 +100,7 @@ xbootp vdda 0 sample vinp topp xp bootstrap
 xbootn vdda 0 sample vinn topn xn bootstrap
 xdac topp topn xp xn bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 dac_array
 xsw vddd 0 vref down10 down9 down8 down7 down6 down5 down4 down3 down2 down1 down0 up up up up up up up up up up up bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 dac_switches
-xcmp vdda 0 0 0 ibias 0 topp topn outp outn comparator
+xcmp vdda 0 0 0 ibias sample 0 topp topn outp outn comparator
 xroutes 0 topp topn vinp vinn sample 0 0 0 outp outn routes
 xloadp outp 0 0 vddd vddd outp_buf sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vddd vddd outn_buf sky130_fd_sc_hd__buf_2

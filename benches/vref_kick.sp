@@ -18,7 +18,7 @@ vref0 ref0 0 0.8
 rin ref0 vref_in 1k
 xbias vdda 0 0 ibias bias_gen
 xbuf vdda 0 0 0 ibias vref_in vref refbuf
-xdut vdda 0 0 0 ibias clkc inp inn outp outn comparator
+xdut vdda 0 0 0 ibias 0 clkc inp inn outp outn comparator
 
 * dac load
 cdac vref 0 2.5p

@@ -18,7 +18,7 @@ set cap_x -22.0
 set cap_y {4.0 16.4 28.8}
 set resistor_x -31.3
 set resistor_y 12.0
-set bottom -3.4
+set bottom -5.6
 set top 38.5
 set left -34.6
 
@@ -128,7 +128,7 @@ proc bridge {x_strip y x_ring {mirror 1}} {
     square mcon $x_ring $y 0.17 $mirror
 }
 
-set port_order {VDDA VSS PD ASSIST IBIAS CLKC INP INN OUTP OUTN}
+set port_order {VDDA VSS PD ASSIST IBIAS SAMPLE CLKC INP INN OUTP OUTN}
 
 cellname create comparator
 load comparator
@@ -480,6 +480,74 @@ stack [expr {$resistor_x - 0.395}] $pull_up_y 1 2
 bridge [expr {$resistor_x + 0.395}] $pull_up_y [expr {$resistor_x + 0.965}]
 vwire m2 [expr {$resistor_x - 0.395}] $pull_up_y 33.5 0.32
 hwire m2 [expr {$resistor_x - 0.395}] $cap_x 33.5 0.3
+
+# tail dump row at the bottom left
+# The row is kept left of the INP riser, and the tail switch drain sits under the one tail
+# drain finger on that side, so a single met2 strap reaches the tail.
+set dump_y -3.9
+set sample_pmos_x -23.1
+set sample_nmos_x -18.75
+set dump_nmos_x -16.43
+set dump_pmos_x -14.05
+set tail_switch_x -11.67
+mos pfet_01v8 0.42 4 $sample_pmos_x $dump_y 1 viagt 100
+mos nfet_01v8 1 0.15 $sample_nmos_x $dump_y 1 viagb 100
+mos nfet_01v8 1 0.15 $dump_nmos_x $dump_y 1 viagb 100
+mos pfet_01v8 0.42 0.15 $dump_pmos_x $dump_y 1 viagt 100
+mos nfet_01v8 1 0.15 $tail_switch_x $dump_y 1 viagb 100
+spare_pad $sample_nmos_x [expr {$dump_y + 0.775}] 1
+spare_pad $dump_nmos_x [expr {$dump_y - 0.775}] -1
+spare_pad $dump_pmos_x [expr {$dump_y - 0.53}] -1
+spare_pad $tail_switch_x [expr {$dump_y + 0.775}] 1
+
+# wells joined to the caps' well, rings to the rails
+foreach x [list $sample_pmos_x $dump_pmos_x] ring {2.715 0.79} {
+    paint_box nwell [expr {$x - $ring - 0.265}] [expr {$dump_y - 1.305}] [expr {$x + $ring + 0.265}] -2.095
+    paint_box m1 [expr {$x - $ring}] [expr {$dump_y + 0.925}] [expr {$x + $ring}] -1.83
+}
+set vss_y [expr {$dump_y - 1.285}]
+hwire m1 [expr {$sample_nmos_x - 0.79}] [expr {$tail_switch_x + 0.79}] $vss_y 0.23
+bridge [expr {$sample_pmos_x - 2.145}] $dump_y [expr {$sample_pmos_x - 2.715}]
+bridge [expr {$sample_nmos_x + 0.22}] $dump_y [expr {$sample_nmos_x + 0.79}]
+bridge [expr {$dump_nmos_x - 0.22}] $dump_y [expr {$dump_nmos_x - 0.79}]
+bridge [expr {$dump_pmos_x + 0.22}] $dump_y [expr {$dump_pmos_x + 0.79}]
+bridge [expr {$tail_switch_x - 0.22}] $dump_y [expr {$tail_switch_x - 0.79}]
+
+# VSS up to the bottom plate of the fp load cap
+stack -14.03 $vss_y 1 3
+vwire m3 -14.03 $vss_y [expr {$load_y - 1.9}] 0.4
+
+# SAMPLE from the bottom edge to the first gates
+set low_track [expr {$dump_y - 0.8}]
+stack $sample_pmos_x [expr {$dump_y - 0.56}] 1 2
+stack $sample_nmos_x [expr {$dump_y - 0.805}] 1 2
+hwire m2 $sample_pmos_x $sample_nmos_x $low_track 0.3
+vwire m2 -22.0 $bottom $low_track 0.32
+port_label SAMPLE m2 -22.16 $bottom -21.84 [expr {$bottom + 0.6}]
+
+# sd from the first drains over the row to the second gates
+set high_track [expr {$dump_y + 0.8}]
+set sd_x [expr {($sample_pmos_x + 2.715 + $sample_nmos_x - 0.79) / 2}]
+stack [expr {$sample_pmos_x + 2.145}] $dump_y 1 2
+stack [expr {$sample_nmos_x - 0.22}] $dump_y 1 2
+hwire m2 [expr {$sample_pmos_x + 2.145}] [expr {$sample_nmos_x - 0.22}] $dump_y 0.3
+vwire m2 $sd_x $dump_y $high_track 0.3
+hwire m2 $sd_x $dump_pmos_x $high_track 0.3
+stack $dump_nmos_x [expr {$dump_y + 0.805}] 1 2
+stack $dump_pmos_x [expr {$dump_y + 0.56}] 1 2
+
+# dump from the second drains to the tail switch gate
+set dump_x [expr {($dump_pmos_x + $tail_switch_x) / 2}]
+stack [expr {$dump_nmos_x + 0.22}] $dump_y 1 2
+stack [expr {$dump_pmos_x - 0.22}] $dump_y 1 2
+hwire m2 [expr {$dump_nmos_x + 0.22}] $dump_x $dump_y 0.3
+vwire m2 $dump_x $low_track $dump_y 0.3
+hwire m2 $dump_x $tail_switch_x $low_track 0.3
+stack $tail_switch_x [expr {$dump_y - 0.805}] 1 2
+
+# tail switch drain up to the tail track
+stack [expr {$tail_switch_x + 0.22}] $dump_y 1 2
+vwire m2 [expr {$tail_switch_x + 0.22}] $dump_y 0.5 0.32
 
 file mkdir [file dirname $output]
 gds write $output

@@ -26,6 +26,7 @@ module adc_model (
   real    decision_ns;
   real    track_fraction;
   real    input_gain;
+  real    input_cubic;
   real    input_offset_v;
   real    sampling_cap_f;
   real    temperature_k;
@@ -112,6 +113,7 @@ module adc_model (
       else if (name == "decision_ns") decision_ns = value;
       else if (name == "track_fraction") track_fraction = value;
       else if (name == "input_gain") input_gain = value;
+      else if (name == "input_cubic") input_cubic = value;
       else if (name == "input_offset_v") input_offset_v = value;
       else if (name == "vref_first_v") vref_first_v = value;
       else if (name == "sampling_cap_f") sampling_cap_f = value;
@@ -125,8 +127,8 @@ module adc_model (
       else $fatal(1, "adc_model: unknown parameter %s", name);
     end
     $fclose(handle);
-    if (found != 55)
-      $fatal(1, "adc_model: %0d parameters in %s, expected 55", found, path);
+    if (found != 56)
+      $fatal(1, "adc_model: %0d parameters in %s, expected 56", found, path);
   end
 
   // input pins
@@ -168,7 +170,7 @@ module adc_model (
   // SAMPLE falls on the clock edge here, and the held charge is the pins' value aperture_ns
   // later, the delay the sampler bench measures from the clock pin. Tracking starts from the
   // held value of the conversion before, which leaves track_fraction of the difference, and the
-  // held difference reaches the decisions through input_gain and input_offset_v.
+  // held difference reaches the decisions through input_gain, input_cubic and input_offset_v.
   initial sampled_diff = 0.0;
   always @(negedge sample) begin
     real input_p;
@@ -178,7 +180,7 @@ module adc_model (
     pins_now(input_p, input_n);
     input_diff = input_p - input_n;
     sampled_diff = input_diff + (sampled_diff - input_diff) * track_fraction;
-    top_diff = input_gain * sampled_diff + input_offset_v + gaussian($sqrt(2.0 * BOLTZMANN * temperature_k / sampling_cap_f));
+    top_diff = input_gain * sampled_diff + input_cubic * sampled_diff ** 3 + input_offset_v + gaussian($sqrt(2.0 * BOLTZMANN * temperature_k / sampling_cap_f));
     top_cm = 0.5 * (input_p + input_n);
     on_vref_p = 0.0;
     on_vref_n = 0.0;

@@ -23,7 +23,7 @@ module sar_logic (
 
   // correction weights of decisions 1 to 12
   // make weights fits them to the dac_weights steps at tt. The datasheet names the run.
-  localparam logic [12 * 11 - 1:0] WEIGHTS = {11'd385, 11'd257, 11'd128, 11'd96, 11'd64, 11'd32,
+  localparam logic [12 * 11 - 1:0] WEIGHTS = {11'd384, 11'd256, 11'd128, 11'd96, 11'd64, 11'd32,
                                               11'd32, 11'd16, 11'd8, 11'd4, 11'd2, 11'd1};
 
   // The wake timer counts from the first gated edge, two clocks after the
@@ -147,7 +147,7 @@ module sar_logic (
     end
 
   // corrected code
-  // The weights sum to 1025, so the sum less one is saturated at both ends.
+  // The weights sum to 1023, so the sum is the code.
   always_comb begin
     weighted = '0;
     for (int j = 1; j <= 12; j++)
@@ -155,9 +155,7 @@ module sar_logic (
         weighted += WEIGHTS[11 * (12 - j) +: 11];
   end
 
-  assign corrected = weighted == 0    ? 10'd0
-                   : weighted > 1024 ? 10'd1023
-                   : 10'(weighted - 11'd1);
+  assign corrected = 10'(weighted);
 
   // early sampling flag
   // It is set on the edge that ends sampling while the wake timer runs, and

@@ -11,7 +11,7 @@ set sources {rtl/adc_model.sv rtl/sar_logic.sv tests/logic_bench.sv}
 set full_scale 0.75
 
 # the logic's correction weights, typed again, and ideal steps of half a weight a side
-set weights {385 257 128 96 64 32 32 16 8 4 2 1}
+set weights {384 256 128 96 64 32 32 16 8 4 2 1}
 set steps [lmap weight [lrange $weights 0 end-1] {expr {$weight / 2.0}}]
 
 proc ideal_parameters {path full_scale steps} {
@@ -30,7 +30,7 @@ proc ideal_parameters {path full_scale steps} {
     # The temperature is 0 K because any kT/C noise would pick the side of an input on a threshold.
     foreach {name value} {
         noise_low_v 0.0 noise_high_v 0.0 decision_ns 1.0 vref_first_v 0.0
-        track_fraction 0.0 input_gain 1.0 input_offset_v 0.0 sampling_cap_f 1e-12 temperature_k 0.0
+        track_fraction 0.0 input_gain 1.0 input_cubic 0.0 input_offset_v 0.0 sampling_cap_f 1e-12 temperature_k 0.0
         aperture_ns 0.0 seed 1
     } {
         puts $handle "$name $value"

@@ -24,7 +24,7 @@ if {[catch {
 puts "model at $env(SIGNOFF_CORNER): group steps and the VREF error after each from dac_weights,\
 conversions of the extracted array from the reference buffer; comparator noise estimated from\
 .noise (comparator_noise), not simulated in transient; no comparator offset"
-foreach name {input_gain input_offset_v noise_low_v noise_high_v decision_ns vref_first_v track_fraction sampling_cap_f} {
+foreach name {input_gain input_cubic input_offset_v noise_low_v noise_high_v decision_ns vref_first_v track_fraction sampling_cap_f} {
     puts "parameter $name [dict get $values $name]"
 }
 puts [format "sndr_db = %.2f" $sndr]

@@ -1,4 +1,4 @@
-.subckt comparator VDDA VSS PD ASSIST IBIAS CLKC INP INN OUTP OUTN
+.subckt comparator VDDA VSS PD ASSIST IBIAS SAMPLE CLKC INP INN OUTP OUTN
 
 * clock inverter
 XCP clkb CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, edges well inside a half cycle
@@ -76,5 +76,17 @@ XBU pbias pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.1
 * ASSIST is high an nmos shorts XRB, so pbias reaches IBIAS within tens of nanoseconds. ASSIST is
 * also high in power-down, where both ends sit at VDDA and the switch passes nothing.
 XMBA IBIAS ASSIST pbias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 kOhm at 0.5 V, its bin checks clean at ss -40 C and ff 125 C; placed last to keep the mismatch draws above
+
+* tail dump while tracking
+* SAMPLE dumps the tail current to ground, so the input pair holds no channel when the sampling
+* switches open and each plate's charge depends on its own voltage alone. A pair still sharing the
+* tail by the input there bends the transfer by about 1 LSB at ff_hot. The dump lets go at least
+* 1.5 ns after the switches' gates pass 1.0 V and 11 ns before the first CLKC edge. The group is
+* placed last to keep the mismatch draws above.
+XDSP sd SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, sets the release delay; its bin checks clean at the three corners
+XDSN sd SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w=1, as the w=0.42 and 0.5 bins have a negative Eta0 at ff
+XDGP dump sd VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDGN dump sd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTD tail dump VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail within 10 mV of ground at ff_hot
 
 .ends

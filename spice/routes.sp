@@ -15,6 +15,7 @@ CTNS TOPN VSS 5.6f
 CVP VINP VSS 5f $ pin to the switch, 50 um
 CVN VINN VSS 5f
 CS SAMPLE VSS 8f $ from the driver at the array's centre line to both switches, 40 um each
+CSC SAMPLE VSS 6f $ from the same driver up to the comparator's tail dump, 60 um
 
 * comparator controls and outputs
 CCLK CLKC VSS 8f $ 80 um from the logic's clock buffer

@@ -42,27 +42,25 @@ module sar_logic_tb;
   // decision patterns, d1 leftmost
   logic [1:12] pattern [CONVERSIONS];
   initial begin
-    pattern[0]  = 12'b1100_1001_0000;  // 721
+    pattern[0]  = 12'b1100_1001_0000;  // 720
     pattern[1]  = 12'b1010_0000_0000;  // 512
     pattern[2]  = 12'b0110_1011_1111;  // 511
-    pattern[3]  = 12'b1111_1111_1111;  // 1025 less one, saturated to 1023
-    pattern[4]  = 12'b0000_0000_0000;  // saturated to 0
+    pattern[3]  = 12'b1111_1111_1111;  // 1023
+    pattern[4]  = 12'b0000_0000_0000;  // 0
     pattern[5]  = 12'b1001_0110_1101;  // interrupted by reset
     pattern[6]  = 12'b1100_1001_0000;
     pattern[7]  = 12'b1010_0000_0000;
     pattern[8]  = 12'b0101_1010_0101;
-    pattern[9]  = 12'b1111_1111_1110;  // 1023
+    pattern[9]  = 12'b1111_1111_1110;  // 1022
     pattern[10] = 12'b1100_1001_0000;
-    pattern[11] = 12'b0000_0000_0001;  // 0
+    pattern[11] = 12'b0000_0000_0001;  // 1
   end
 
   function automatic int code_of(logic [1:12] d);
-    int weight [1:12] = '{385, 257, 128, 96, 64, 32, 32, 16, 8, 4, 2, 1};
-    code_of = -1;
+    int weight [1:12] = '{384, 256, 128, 96, 64, 32, 32, 16, 8, 4, 2, 1};
+    code_of = 0;
     for (int j = 1; j <= 12; j++)
       if (d[j]) code_of += weight[j];
-    if (code_of < 0) code_of = 0;
-    if (code_of > 1023) code_of = 1023;
   endfunction
 
   function automatic logic [1:12] pattern_of(int conversion);
@@ -455,17 +453,17 @@ module sar_logic_tb;
     // first conversion after reset
     next_strobe();
     check(edges == 18, $sformatf("first VALID after edge %0d, expected 18", edges));
-    check(code === 721, $sformatf("decisions 1,1,0,0,1,0,0,1,0,0,0,0: CODE %0d", code));
+    check(code === 720, $sformatf("decisions 1,1,0,0,1,0,0,1,0,0,0,0: CODE %0d", code));
     edge_of_valid = edges;
     wait_edges(1);
     check(!valid, "VALID one clock wide");
 
-    // mid-scale and saturation
+    // mid-scale and both ends
     expect_code(512, "mid-scale 1,0,1,0,0,0,0,0,0,0,0,0");
     check(edges - edge_of_valid == 16, $sformatf("VALID period %0d", edges - edge_of_valid));
     expect_code(511, "mid-scale 0,1,1,0,1,0,1,1,1,1,1,1");
-    expect_code(1023, "all ones, saturated");
-    expect_code(0, "all zeros, saturated");
+    expect_code(1023, "all ones");
+    expect_code(0, "all zeros");
 
     // reset in cycle 9 of the sixth conversion, during the low half
     wait (conversion == 5);
@@ -484,12 +482,12 @@ module sar_logic_tb;
     check(valid_strobes == strobes_before && code === 0,
           "no code strobed in the conversion after reset");
     wait_edges(1);
-    check(valid && code === 721,
+    check(valid && code === 720,
           $sformatf("first code after reset on edge 18: VALID %b CODE %0d", valid, code));
 
     expect_code(512, "mid-scale after reset");
     expect_code(code_of(pattern[8]), "pattern 0,1,0,1,1,0,1,0,0,1,0,1");
-    expect_code(1023, "all ones but the last, 1024 less one");
+    expect_code(1022, "all ones but the last");
 
     // power-down in cycle 9, during the low half
     wait (conversion % CONVERSIONS == 10);

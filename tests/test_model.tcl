@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tests of the model's parameter measurements: clean group steps, vref errors and input gain
+# tests of the model's parameter measurements: clean group steps, vref errors and input transfer
 
 package require tcltest
 namespace import tcltest::*
@@ -23,11 +23,13 @@ set lsb 1.4e-3
 set ideal [lmap step [weights::ideal_steps] {expr {$step * $lsb}}]
 set pattern {1 0 0 1 0 0 1 0 0 0 0}
 set large {1 1 1 1 1 0 1 0 1 1 0}
+set middle {1 1 0 0 1 0 1 0 0 1 1}
+set levels {0.65 0.325}
 
 # a dac_weights run folder whose rows carry the given vref errors on the given steps;
 # error_before and error_after are lists of 22, p rows then n rows
 proc make_run {name steps_p steps_n error_before error_after {residues {}}} {
-    global work pattern large
+    global work pattern large middle levels
     set folder [file join $work $name]
     file mkdir $folder
     set complement [lmap decision $pattern {expr {!$decision}}]
@@ -52,21 +54,24 @@ proc make_run {name steps_p steps_n error_before error_after {residues {}}} {
     }
     write_lines [file join $folder steps.txt] $step_rows
     write_lines [file join $folder vref.txt] $vref_rows
-    write_lines [file join $folder conditions.txt] [list "pattern $pattern" "large_pattern $large"]
+    write_lines [file join $folder conditions.txt] [list "pattern $pattern" "large_pattern $large" \
+        "middle_pattern $middle" "levels $levels"]
     write_lines [file join $folder residue.txt] $residues
     return $folder
 }
 
-# residue rows of the two large conversions for a known gain, offset and vref error
-proc residue_row {input gain offset error steps_p steps_n} {
-    global large
-    set decisions [expr {$input > 0 ? $large : [lmap decision $large {expr {!$decision}}]}]
+# residue row of a forced conversion at +-90 or +-45 % for a known transfer and vref error
+proc residue_row {input gain cubic offset error steps_p steps_n} {
+    global large middle levels
+    set pattern [expr {abs(abs($input) - [lindex $levels 0]) < 1e-9 ? $large : $middle}]
+    set decisions [expr {$input > 0 ? $pattern : [lmap decision $pattern {expr {!$decision}}]}]
     set taken 0.0
     foreach decision $decisions step_p $steps_p step_n $steps_n {
         set taken [expr {$decision ? $taken - $step_p : $taken + $step_n}]
     }
     set on [lindex [model::on_vref $decisions $steps_p $steps_n] end]
-    return "$input [expr {$gain * $input + $offset + $taken + $error * $on / 0.8}] $error"
+    set held [expr {$gain * $input + $cubic * $input ** 3 + $offset}]
+    return "$input [expr {$held + $taken + $error * $on / 0.8}] $error"
 }
 
 set zeros [lrepeat 22 0.0]
@@ -130,40 +135,57 @@ test steps-missing {a missing vref file fails} -body {
     model::reference_steps $folder
 } -returnCodes error -match glob -result {no vref error file*}
 
-# input gain
-set high [residue_row 0.65 0.9965 2e-4 -3e-5 $ideal $ideal]
-set low [residue_row -0.65 0.9965 2e-4 5e-5 $ideal $ideal]
+# input transfer
+proc transfer_rows {gain cubic offset} {
+    global ideal
+    set rows {}
+    foreach input {0.65 -0.65 0.325 -0.325} error {-3e-5 5e-5 2e-5 -1e-5} {
+        lappend rows [residue_row $input $gain $cubic $offset $error $ideal $ideal]
+    }
+    return $rows
+}
+set rows [transfer_rows 0.9965 -0.02 2e-4]
 
-test gain-known {a known gain, offset and vref error are recovered} -body {
-    set folder [make_run gain $ideal $ideal $zeros $zeros [list $high $low]]
-    lassign [model::input_gain $folder $ideal $ideal] gain offset
-    list [near $gain 0.9965] [near $offset 2e-4]
-} -result {1 1}
+test transfer-known {a known gain, cubic term, offset and vref error are recovered} -body {
+    set folder [make_run transfer $ideal $ideal $zeros $zeros $rows]
+    lassign [model::input_transfer $folder $ideal $ideal] gain cubic offset
+    list [near $gain 0.9965 1e-9] [near $cubic -0.02 1e-9] [near $offset 2e-4 1e-12]
+} -result {1 1 1}
 
-test gain-order {the negative input may come first} -body {
-    set folder [make_run order $ideal $ideal $zeros $zeros [list $low $high]]
-    lassign [model::input_gain $folder $ideal $ideal] gain offset
-    list [near $gain 0.9965] [near $offset 2e-4]
-} -result {1 1}
+test transfer-order {the rows may come in any order} -body {
+    set folder [make_run order $ideal $ideal $zeros $zeros [lreverse $rows]]
+    lassign [model::input_transfer $folder $ideal $ideal] gain cubic offset
+    list [near $gain 0.9965 1e-9] [near $cubic -0.02 1e-9] [near $offset 2e-4 1e-12]
+} -result {1 1 1}
 
-test gain-half {a gain of one half is not read as one} -body {
-    set rows [list [residue_row 0.65 0.5 0 0 $ideal $ideal] [residue_row -0.65 0.5 0 0 $ideal $ideal]]
-    set folder [make_run half $ideal $ideal $zeros $zeros $rows]
-    near [lindex [model::input_gain $folder $ideal $ideal] 0] 0.5
+test transfer-half {a gain of one half is not read as one} -body {
+    set folder [make_run half $ideal $ideal $zeros $zeros [transfer_rows 0.5 0 0]]
+    near [lindex [model::input_transfer $folder $ideal $ideal] 0] 0.5 1e-9
 } -result 1
 
-test gain-same-sign {two inputs of one sign fail} -body {
-    set rows [list $high [residue_row 0.3 0.9965 0 0 $ideal $ideal]]
-    model::input_gain [make_run sign $ideal $ideal $zeros $zeros $rows] $ideal $ideal
-} -returnCodes error -match glob -result {*one positive and one negative*}
+test transfer-cubic-sign {a cubic term of +0.02 is not read as -0.02} -body {
+    set folder [make_run cubic $ideal $ideal $zeros $zeros [transfer_rows 0.9965 0.02 0]]
+    near [lindex [model::input_transfer $folder $ideal $ideal] 1] 0.02 1e-9
+} -result 1
 
-test gain-garbled {a garbled residue row fails} -body {
-    model::input_gain [make_run bad $ideal $ideal $zeros $zeros [list $high "-0.65 nan 0"]] $ideal $ideal
+test transfer-same-sign {a level without its negative input fails} -body {
+    set same [lreplace $rows 1 1 [residue_row 0.65 0.9965 -0.02 0 0 $ideal $ideal]]
+    model::input_transfer [make_run sign $ideal $ideal $zeros $zeros $same] $ideal $ideal
+} -returnCodes error -match glob -result {*one input at each of*}
+
+test transfer-level {an input at neither level fails} -body {
+    set stray [lreplace $rows 3 3 "-0.3 -0.29 0"]
+    model::input_transfer [make_run level $ideal $ideal $zeros $zeros $stray] $ideal $ideal
+} -returnCodes error -match glob -result {*at neither level*}
+
+test transfer-garbled {a garbled residue row fails} -body {
+    set garbled [lreplace $rows 1 1 "-0.65 nan 0"]
+    model::input_transfer [make_run bad $ideal $ideal $zeros $zeros $garbled] $ideal $ideal
 } -returnCodes error -match glob -result {unreadable residue row*}
 
-test gain-missing {a missing residue row fails} -body {
-    model::input_gain [make_run one $ideal $ideal $zeros $zeros [list $high]] $ideal $ideal
-} -returnCodes error -match glob -result {expected 2 residue rows*}
+test transfer-missing {a missing residue row fails} -body {
+    model::input_transfer [make_run short $ideal $ideal $zeros $zeros [lrange $rows 0 2]] $ideal $ideal
+} -returnCodes error -match glob -result {expected 4 residue rows*}
 
 file delete -force $work
 set failed $tcltest::numTests(Failed)

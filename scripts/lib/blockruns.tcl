@@ -24,8 +24,17 @@ proc blockruns::spiceinit {folder} {
 
 # runs benches/NAME.sp in its own folder under the run folder and returns its printed figures
 proc blockruns::run {name} {
+    finish [start $name]
+}
+
+# starts benches/NAME.sp in the folder NAME, or FOLDER, under the run folder, with the deck's own
+# .param lines for the names in OVERRIDES set to their values there, and returns a handle for finish
+proc blockruns::start {name {folder {}} {overrides {}}} {
     variable root
-    set folder [file join [environment SIGNOFF_DIR] $name]
+    if {$folder eq {}} {
+        set folder $name
+    }
+    set folder [file join [environment SIGNOFF_DIR] $folder]
     file mkdir $folder
     spiceinit $folder
 
@@ -33,6 +42,13 @@ proc blockruns::run {name} {
     set lines [split [read $handle] \n]
     close $handle
     set body [inline [join [lrange $lines 1 end] \n]]
+    dict for {parameter value} $overrides {
+        set pattern "(?n)^\\.param\\s+$parameter=\\S+\\s"
+        if {![regexp $pattern $body]} {
+            error "benches/$name.sp sets no .param $parameter at the start of a line"
+        }
+        regsub $pattern $body ".param $parameter=$value " body
+    }
     set deck [file join $folder run.sp]
     set handle [open $deck w]
     puts $handle [lindex $lines 0]
@@ -45,15 +61,21 @@ proc blockruns::run {name} {
     set log [file join $folder run.log]
     set here [pwd]
     cd $folder
-    set status [catch {
-        exec env SPICE_USERINIT_DIR=$folder ngspice -b $deck >& $log
-    } message]
+    set pipe [open |[list env SPICE_USERINIT_DIR=$folder ngspice -b $deck >& $log] w]
     cd $here
+    return [dict create name $name folder $folder log $log pipe $pipe]
+}
+
+# waits for a deck that start began and returns its folder and printed figures
+proc blockruns::finish {started} {
+    set folder [dict get $started folder]
+    set log [dict get $started log]
+    set status [catch {close [dict get $started pipe]} message]
     set handle [open $log r]
     set output [read $handle]
     close $handle
     if {$status || [regexp -line {^Error|^ERROR|simulation\(s\) aborted} $output]} {
-        error "block deck $name failed (see $log)"
+        error "block deck [dict get $started name] failed (see $log)"
     }
     set figures [dict create]
     foreach line [split $output \n] {
@@ -63,6 +85,23 @@ proc blockruns::run {name} {
         }
     }
     return [dict create folder $folder figures $figures]
+}
+
+# waits for every deck of a list that start began, and fails on the first that failed
+proc blockruns::finish_all {started} {
+    set runs {}
+    set failures {}
+    foreach run $started {
+        if {[catch {finish $run} result]} {
+            lappend failures $result
+        } else {
+            lappend runs $result
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "; "]
+    }
+    return $runs
 }
 
 # project files named by $ROOT are inlined, as signoff does for a deck, because ngspice does

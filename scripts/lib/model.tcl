@@ -1,5 +1,6 @@
 # the real-number model: its parameters from block runs at the corner, and its runs in icarus
 
+package require math::linearalgebra
 source [file join [file dirname [info script]] blockruns.tcl]
 source [file join [file dirname [info script]] conditions.tcl]
 
@@ -15,11 +16,10 @@ namespace eval model {
 # .noise, decision time and tracking
 proc model::parameters {path} {
     variable vref
-    set weights [blockruns::run dac_weights]
+    set started [lmap name {dac_weights comparator_noise sampler} {blockruns::start $name}]
+    lassign [blockruns::finish_all $started] weights noise sampler
     set steps [reference_steps [dict get $weights folder]]
-    set gain [input_gain [dict get $weights folder] [dict get $steps step_p] [dict get $steps step_n]]
-    set noise [blockruns::run comparator_noise]
-    set sampler [blockruns::run sampler]
+    set transfer [input_transfer [dict get $weights folder] [dict get $steps step_p] [dict get $steps step_n]]
 
     # sampling capacitance a side: one MSB unit steps the top plate by vref Cu / C_T
     lassign [blockruns::mim_density] area perimeter
@@ -42,8 +42,10 @@ proc model::parameters {path} {
     dict set values noise_high_v [expr {1e-6 * [blockruns::figure $noise noise_cm090_uv]}]
     dict set values decision_ns [blockruns::figure $noise decision_ns]
     dict set values track_fraction $track_fraction
-    dict set values input_gain [lindex $gain 0]
-    dict set values input_offset_v [lindex $gain 1]
+    lassign $transfer gain cubic offset
+    dict set values input_gain $gain
+    dict set values input_cubic $cubic
+    dict set values input_offset_v $offset
     dict set values sampling_cap_f $sampling_cap
     dict set values aperture_ns [blockruns::figure $sampler aperture_0_ns]
     dict set values temperature_k [expr {[blockruns::environment SIGNOFF_TEMP] + 273.15}]
@@ -53,22 +55,33 @@ proc model::parameters {path} {
     return $values
 }
 
-# Gain and offset from the sampled input to the top plates, from the two forced conversions of
-# +-90 % of full scale: the differential left at their twelfth decision, less the steps taken and
-# the VREF error on the plates still on VREF. They carry the sampling switch's charge and the
-# charge that the top plate's voltage-dependent parasitics hold between the sampled voltage and
-# the decisions, which steps read near zero input do not see.
-proc model::input_gain {folder steps_p steps_n} {
+# Gain, cubic term and offset from the sampled input to the top plates, from the forced
+# conversions of +-90 and +-45 % of full scale: the differential left at their twelfth decision,
+# less the steps taken and the VREF error on the plates still on VREF, fitted by least squares.
+# They carry the sampling switch's charge and the charge that the top plate's voltage-dependent
+# parasitics hold between the sampled voltage and the decisions, which steps read near zero input
+# do not see.
+proc model::input_transfer {folder steps_p steps_n} {
     variable vref
-    set pattern [conditions::get [conditions::load [file join $folder conditions.txt]] large_pattern]
-    if {[llength $pattern] != 11} {
-        error "the large-input pattern has [llength $pattern] decisions, expected 11"
+    set conditions [conditions::load [file join $folder conditions.txt]]
+    set levels [conditions::get $conditions levels]
+    if {[llength $levels] != 2} {
+        error "the conditions give [llength $levels] input levels, expected 2"
+    }
+    set patterns {}
+    foreach name {large_pattern middle_pattern} {
+        set pattern [conditions::get $conditions $name]
+        if {[llength $pattern] != 11} {
+            error "the $name has [llength $pattern] decisions, expected 11"
+        }
+        lappend patterns $pattern
     }
     set rows [files::lines [file join $folder residue.txt] "residue file"]
-    if {[llength $rows] != 2} {
-        error "expected 2 residue rows in $folder, found [llength $rows]"
+    if {[llength $rows] != 4} {
+        error "expected 4 residue rows in $folder, found [llength $rows]"
     }
-    set points {}
+    set inputs {}
+    set held {}
     foreach row $rows {
         if {[llength $row] != 3} {
             error "unreadable residue row: $row"
@@ -79,21 +92,48 @@ proc model::input_gain {folder steps_p steps_n} {
             }
         }
         lassign $row input residue error
+
+        # the forced pattern of the level that the input stands at
+        set pattern {}
+        foreach level $levels candidate $patterns {
+            if {abs(abs($input) - $level) <= 1e-6 * $level} {
+                set pattern $candidate
+            }
+        }
+        if {$pattern eq {}} {
+            error "residue row input $input is at neither level {$levels}"
+        }
         set decisions [expr {$input > 0 ? $pattern : [complement $pattern]}]
 
         # every step taken moves the differential as it moves the steps still on vref
         set states [on_vref $decisions $steps_p $steps_n]
         set on [lindex $states end]
         set taken [expr {$on - [lindex $states 0]}]
-        lappend points $input [expr {$residue - $taken - $error * $on / $vref}]
+        lappend inputs $input
+        lappend held [expr {$residue - $taken - $error * $on / $vref}]
     }
-    lassign [lsort -real -stride 2 -decreasing $points] input_high held_high input_low held_low
-    if {!($input_high > 0 && $input_low < 0)} {
-        error "the residue rows need one positive and one negative input"
+    foreach level $levels {
+        foreach sign {1 -1} {
+            if {[llength [lsearch -all -exact -real $inputs [expr {$sign * $level}]]] != 1} {
+                error "the residue rows need one input at each of +-{$levels}, found {$inputs}"
+            }
+        }
     }
-    set gain [expr {($held_high - $held_low) / ($input_high - $input_low)}]
-    set offset [expr {($held_high + $held_low - $gain * ($input_high + $input_low)) / 2.0}]
-    return [list $gain $offset]
+
+    # held = offset + gain x + cubic x^3
+    set normal [lrepeat 3 [lrepeat 3 0.0]]
+    set right [lrepeat 3 0.0]
+    foreach x $inputs y $held {
+        set basis [list 1.0 $x [expr {$x ** 3}]]
+        for {set i 0} {$i < 3} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $y}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+    lassign [math::linearalgebra::solveGauss $normal $right] offset gain cubic
+    return [list $gain $cubic $offset]
 }
 
 proc model::complement {pattern} {

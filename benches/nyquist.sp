@@ -1,21 +1,21 @@
-agreement_sine: the converter on transistors converting the model bench's -1 dBFS sine near nyquist
+nyquist: one piece of a -1 dBFS sine near nyquist, sixteen conversions on transistors after the wake-up
 
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/full_scale.inc
 
-* clock timing as in the dc deck: a settling conversion, then ten of the sine
+* clock timing as in the dc deck
 .param period=31.25n tpd0=10n
 .param trel={tpd0 + (wake_clocks - 14)*period}
 .param edge1={trel + period/2}
-.param tend={trel + 178*period}
+.param tend={trel + 258*period}
 
-* 4093 cycles in 8192 conversions, 999.3 kHz at 2 MS/s, as in the model bench
-* The phase puts each sampling edge near 20 degrees past a zero crossing of the generator, where
-* the input moves fast and the pins lag the generator by several LSB.
-.param frequency={4093/8192*2meg}
+* 31 cycles in 64 conversions, 968.75 kHz at 2 MS/s, as four pieces of 16 conversions
+* Piece k converts samples 16 k to 16 k + 15 of the record, so its sine starts 16 k samples on.
+.param piece=0 pieces=4 samples=64 cycles=31
+.param frequency={cycles/samples*2meg}
 .param amplitude={pow(10, -1/20)*full_scale}
 .param tsample0={edge1 + 4*period}
-.param phase={20 - 360*frequency*tsample0}
+.param phase={360*(cycles*16*piece/samples - frequency*tsample0)}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -28,6 +28,11 @@ vinn inn_src 0 sin(0.9 {-amplitude/2} {frequency} 0 0 {phase})
 .csparam first_strobe={edge1 + 17*period}
 .csparam period={period}
 .csparam vth={vddd/2}
+.csparam piece={piece}
+.csparam pieces={pieces}
+.csparam samples={samples}
+.csparam cycles={cycles}
+.csparam amplitude={amplitude}
 
 .control
 set num_threads=1
@@ -43,6 +48,9 @@ echo period $&period >> conditions.txt
 echo clock $&clock_edge >> conditions.txt
 echo power_up $&power_up >> conditions.txt
 echo release $&release >> conditions.txt
+echo piece $&piece $&pieces >> conditions.txt
+echo record $&samples $&cycles >> conditions.txt
+echo amplitude $&amplitude >> conditions.txt
 
 let code = (v(code0) gt vth) + 2*(v(code1) gt vth) + 4*(v(code2) gt vth) + 8*(v(code3) gt vth) + 16*(v(code4) gt vth) + 32*(v(code5) gt vth) + 64*(v(code6) gt vth) + 128*(v(code7) gt vth) + 256*(v(code8) gt vth) + 512*(v(code9) gt vth)
 let valid = v(valid) gt vth
