@@ -164,7 +164,7 @@ Findings 21 to 25 come from a review of the plan for the power-down mode and for
      - The drawn comparator's own row finds its systematic offset by bisection to 0.05 mV, with the inputs held floating on about 1.2 pF through a switch that opens before CLKC, at 0.9 V and 0.5 V common mode.
      - ``signoff/comparator.toml``, row comparator_systematic_offset on the extracted comparator at every corner (0.075, 0.025 and 0.225 mV at tt, ss_cold and ff_hot against 0.5 mV), with the planted fault clkc_one_input, a CLKC spur over the INP riser alone, which it reads as 1.175 to 1.875 mV.
 
-Findings 26 to 32 come from a review of the converter with power-down, which made a clean-clone CI run, plotted the wake records at every corner and ran the agreement and sampler decks at ss_cold with the input step moved. Findings 33 to 37 come from a review of the planned change to the weights and the wake-up, which ran the model with patched copies of the logic in Icarus and the logic alone through reset and power-down sequences.
+Findings 26 to 32 come from a review of the converter with power-down, which made a clean-clone CI run, plotted the wake records at every corner and ran the agreement and sampler decks at ss_cold with the input step moved. Findings 33 to 37 come from a review of the planned change to the weights and the wake-up, which ran the model with patched copies of the logic in Icarus and the logic alone through reset and power-down sequences. Finding 38 comes from a run of the converter on transistors near Nyquist.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +235,8 @@ Findings 26 to 32 come from a review of the converter with power-down, which mad
      - medium
      - A flag set on each end of sampling while the timer runs blocks that conversion's strobe.
      - ``tests/sar_logic_tb.sv`` and the logic bench (resets just after each strobe slot, checked in clocks from the release).
+   * - 38
+     - A -1 dBFS sine near Nyquist at ff_hot gave 52.4 dB on transistors, 60.9 on the model: the input pair steered the tail while sampling.
+     - high
+     - Tail dumped while tracking, weights fitted to charge steps.
+     - nyquist bench (row sndr_transistors).

@@ -55,14 +55,16 @@ for {set k 1} {$k <= $n / 2} {incr k} {
 }
 write_file [file join $work spectrum.dat] [join $lines \n]
 set sndr {}
+set transistors {}
 foreach line [read_lines [file join $spec values.csv]] {
     set fields [split $line ,]
-    if {[lindex $fields 0] eq "sndr"} {
-        lappend sndr [lindex $fields 1] [lindex $fields 2]
+    switch -- [lindex $fields 0] {
+        sndr {lappend sndr [lindex $fields 1] [lindex $fields 2]}
+        sndr_transistors {lappend transistors [lindex $fields 1] [lindex $fields 2]}
     }
 }
-if {[llength $sndr] != 6} {
-    puts stderr "plots: values.csv does not hold sndr at three corners"
+if {[llength $sndr] != 6 || [llength $transistors] != 6} {
+    puts stderr "plots: values.csv does not hold sndr and sndr_transistors at three corners"
     exit 1
 }
 gnuplot "set terminal png size 800,420 font ',10' noenhanced
@@ -74,23 +76,27 @@ set yrange \[-140:5\]
 set grid
 plot '[file join $work spectrum.dat]' using 1:2 with lines linecolor rgb '#2060b0' notitle"
 
-# sndr of the model at the three corners
+# sndr of the model and of the transistors at the three corners
 set lines {}
 set index 0
 foreach corner {tt ss_cold ff_hot} {
-    lappend lines "$index $corner [dict get $sndr $corner]"
+    lappend lines "$index $corner [dict get $sndr $corner] [dict get $transistors $corner]"
     incr index
 }
 write_file [file join $work sndr.dat] [join $lines \n]
 gnuplot "set terminal png size 600,380 font ',10' noenhanced
 set output '[file join $output sndr_corners.png]'
-set title 'Model SNDR at -1 dBFS near Nyquist, by corner'
+set title 'SNDR at -1 dBFS near Nyquist, by corner'
 set ylabel 'SNDR (dB)'
-set yrange \[50:62\]
+set yrange \[50:64\]
 set style fill solid 0.6
-set boxwidth 0.5
+set boxwidth 0.3
 set grid ytics
-plot '[file join $work sndr.dat]' using 1:3:xtic(2) with boxes linecolor rgb '#2060b0' notitle, \
+set key top right
+set xtics ('tt' 0, 'ss_cold' 1, 'ff_hot' 2)
+set xrange \[-0.6:2.6\]
+plot '[file join $work sndr.dat]' using (\$1 - 0.16):3 with boxes linecolor rgb '#2060b0' title 'model, 999.3 kHz, 8192 conversions', \
+    '' using (\$1 + 0.16):4 with boxes linecolor rgb '#30a050' title 'transistors, 968.75 kHz, 64 conversions', \
     55 with lines dashtype 2 linecolor rgb '#c03030' title 'limit 55 dB'"
 
 # dc codes at tt and their fitted line

@@ -305,3 +305,21 @@ The first attempt was the cell as drawn (0.156 us at ff_hot). The second moved t
 ### Wake deck stopped at a crossing with drawn cells
 
 At the crossing ff_hot_passives_high the wake deck stopped 77 ns after the release with "time reversal in Icarus Shim VPI", with ASSIST at 32 clocks and at 24 alike. The first conversions after release decide on a bias that is still coming up, and their slow comparator edges reach the logic's input bridge. Breakpoints every 50 ps for 200 ns after the release, from a guard source that loads nothing, let that run through (margin 0.75 us, 654 s of analysis time), but the ff_hot corner then stopped on "timestep too small" at the same instant, 77 ns after the release, where it had run through without the guard. The guard is not kept, and the crossing ff_hot_passives_high has no wake figures (doc/crossings.md).
+
+## SNDR near Nyquist on transistors
+
+### Transistor SNDR near Nyquist below the model's
+
+With the nyquist bench (64 conversions of a -1 dBFS sine at 968.75 kHz, run as four pieces of 16 after the wake-up, 1 kOhm and 5 pF at each pin), the converter on transistors gave 52.41 dB at ff_hot, while the model fed the same pin voltages gave 60.86 dB (signoff sim of nyquist at ff_hot on commit 9e13d6f with the bench added). No code differed from the model's by more than 2 LSB, but the transistors' codes lay on an odd S about the sine, which the model, linear in its input, did not have.
+
+### Input pair steering the tail while sampling
+
+The comparator's tail is never switched, so when the sampling switches open the input pair shares the tail current by the input, and the differential gate charge that the top plates hold stops growing once one side turns off. A quasi-static sweep of the differential input on the extracted comparator in reset at ff_hot, integrating the charge that each input draws, left up to 0.98 LSB about a straight line (+0.65 LSB at +0.3 V, -0.68 LSB at +0.6 V), and 0.004 LSB with the tail held at ground. SAMPLE now dumps the tail current to ground, and an inverter pair releases the dump after the switches have opened. A pull-up of W = 0.42 and L = 2 um with a 2 x 2 um capacitor released it 1.74 ns after SAMPLE fell at ff_hot, but that bin has a negative Eta0 at ss_cold. At L = 4 um with the capacitor the release came 8.1 ns after SAMPLE at ss_cold, and the tail reached 0.9 V only 6.9 ns before the first CLKC edge. Without the capacitor the release comes 1.9 ns (ff_hot) to 3.3 ns (ss_cold) after SAMPLE, 1.6 to 2.6 ns after the switches' gates pass 1.0 V (converter decks of 40 periods at ff_hot and ss_cold).
+
+### Weights fitted to steps in volts
+
+With the tail on between decisions, the pair's share of it follows the residue, and each plate's capacitance moves from 21 to 41 fF (the same sweep). dac_weights read the steps in volts in that state, up to 0.37 LSB from binary at ff_hot, and the logic's first two weights, 385 and 257, had been fitted to them. The decisions follow the plates' charge, whose steps are binary. With the dump in place and those weights, the four pieces gave 59.68 dB at ff_hot, 57.77 dB at tt and 57.01 dB at ss_cold. Their codes recomputed for 384 and 256 from the first two decisions of the same runs gave 60.15 dB at tt and 58.79 dB at ss_cold, and 61.81 dB at ff_hot with the final release delay. These were runs of the four pieces by hand on the extracted netlists of the run above, with the dump added to the comparator's netlist. dac_weights now holds the tail dumped, where the steps lie within 0.04 LSB of binary at ff_hot, and the logic's weights are binary again.
+
+### Model and transistors one LSB apart
+
+In the first signoff sim of nyquist with the dump and the binary weights, before the nominal full scale moved from 718.7 to 716.1 mV, the record at ss_cold read 58.97 dB on transistors against 61.01 dB for the model without its noise on the same pins, and 11 of the 64 codes differed by one LSB, scattered over the input with both signs. A rerun of the first piece at ss_cold with every plate control saved showed decisions 9, 10 and 12 resolved low for residues of +0.03 to +0.12 mV read 0.5 ns before their CLKC edge. Neither the VREF rise inside those windows (0.11 to 0.17 mV, acting on the plates still on VREF), nor a comparator offset of -0.1 to +0.2 mV, nor a feedthrough from the moving input of up to 0.4 % added to the model made its codes follow the transistors' (11 to 61 codes then differed). In the CI run named in the README the silent model and the transistors differ in 15 to 18 codes at every corner, and their SNDR lies within 0.8 dB (59.37 against 60.15 dB at ss_cold). The cause of the single-LSB differences is not traced, so the model carries no term for it, and on a 64-conversion record it can part from the transistors by about 2 dB either way.
