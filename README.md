@@ -20,7 +20,7 @@ A conversion takes 16 cycles of a 32 MHz clock: 4 of tracking and 12 decisions. 
 
 | Port | Direction | Description |
 |---|---|---|
-| VINP, VINN | analog in | differential input, 0.9 V common mode |
+| VINP, VINN | analog in | differential input, 0.9 V common mode; the stated figures hold for a source of 1 kOhm with 5 pF to ground at each pin |
 | VREF_IN | analog in | 0.8 V reference, buffer input |
 | CLK | in | 32 MHz clock, VDDD levels |
 | RST_N | in | asynchronous reset, active low |
@@ -78,7 +78,7 @@ Every block that is still a schematic carries a capacitance to VSS on each of it
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/adc.toml` of the clean-clone CI run of commit 1a76478 (2026-12-25), which ended in SIGNOFF PASS. Every transistor bench simulates the drawn DAC array, comparator and bootstraps as extracted by Magic, with every other block from its schematic and the estimated wires between blocks, and signoff marks them "on the schematic" all the same, because the other blocks are not drawn. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
+The figures below come from the whole `signoff run signoff/adc.toml` of the clean-clone CI run of commit 1a76478 (2026-12-25), which ended in SIGNOFF PASS. Every whole-converter bench drives VINP and VINN through 1 kOhm with 5 pF to ground at each pin, and every transistor bench simulates the drawn DAC array, comparator and bootstraps as extracted by Magic, with every other block from its schematic and the estimated wires between blocks, and signoff marks them "on the schematic" all the same, because the other blocks are not drawn. Rows whose names the specification's limits file holds are the specification's; the others are the project's own and bind at every corner, except dc_analysis_time, which is printed only.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The figures below come from the whole `signoff run signoff/adc.toml` of the clea
 | sndr_transistors (nyquist.sndr_db, -1 dBFS at 968.75 kHz) | extracted | project 55 dB | 60.27 dB | 59.37 dB | 61.35 dB |
 | model_agreement (agreement.code_diff_lsb) | model and extracted | 2 LSB | 0 LSB | 0 LSB | 1 LSB |
 | moving_agreement (nyquist.code_diff_lsb, 64 conversions) | model and extracted | 2 LSB | 1 LSB | 1 LSB | 1 LSB |
-| weight_residual (dac_weights.weight_residual_lsb) | extracted | 0.2 LSB | 0.034 LSB | 0.038 LSB | 0.037 LSB |
+| weight_residual (dac_weights.weight_residual_lsb, charge steps in a conversion near mid-scale) | extracted | 0.2 LSB | 0.034 LSB | 0.038 LSB | 0.037 LSB |
 | wake_up (wake.code_error_lsb) | extracted | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
 | wake_up_time (wake.wake_us) | extracted | 3 us | 1.608 us | 1.608 us | 1.608 us |
 | wake_margin (wake.margin_us) | extracted | 0.2 us min | 0.406 us | 0.406 us | 0.375 us |

@@ -30,7 +30,7 @@ caret-bridge is a 10-bit, 2 MS/s differential successive-approximation ADC for S
 
 | Port | Direction | Description |
 |---|---|---|
-| VINP, VINN | analog in | differential input, 0.9 V common mode |
+| VINP, VINN | analog in | differential input, 0.9 V common mode; the stated figures hold for a source of 1 kOhm with 5 pF to ground at each pin |
 | VREF_IN | analog in | 0.8 V reference, buffer input |
 | CLK | in | 32 MHz clock, VDDD levels |
 | RST_N | in | asynchronous reset, active low |
@@ -110,7 +110,7 @@ The VDDA current is the average over the last 0.5 us of power-down, taken from t
 
 ## Electrical characteristics
 
-The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 125 C, resistors and capacitors low). Minimum and maximum are the least and greatest of the three corners. The source column says where each figure comes from: "extracted" is transistors with every drawn cell in the bench (DAC array, comparator, bootstrap) as extracted by Magic and every other block from its schematic, with the estimated wires between blocks; "model" is the real-number model on block runs of the same corner. Every figure was made by the `signoff run signoff/adc.toml` named under Sources.
+The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 125 C, resistors and capacitors low). Minimum and maximum are the least and greatest of the three corners. VINP and VINN are driven through 1 kOhm with 5 pF to ground at each pin, VREF_IN from 0.8 V through 1 kOhm, and CLK, RST_N and PD through 50 Ohm with 1 ns edges. No figure was taken with another source. The source column says where each figure comes from: "extracted" is transistors with every drawn cell in the bench (DAC array, comparator, bootstrap) as extracted by Magic and every other block from its schematic, with the estimated wires between blocks; "model" is the real-number model on block runs of the same corner. Every figure was made by the `signoff run signoff/adc.toml` named under Sources.
 
 | Parameter | Source | Min | tt | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors an
 | SNDR, -1 dBFS at 968.75 kHz, 64 conversions, silent in transient | extracted | 59.37 | 60.27 | 61.35 | dB | project 55 at every corner |
 | Model against transistor codes, three inputs | model, extracted | 0 | 0 | 1 | LSB | at most 2 |
 | Model against transistor codes, the 64 conversions of the -1 dBFS sine at 968.75 kHz, model fed the pin voltages | model, extracted | 1 | 1 | 1 | LSB | project 2 |
-| Largest step against its weight, LSB of a least-squares fit at the corner | extracted | 0.034 | 0.034 | 0.038 | LSB | project 0.2 |
+| Largest charge step against its weight, in forced conversions near mid-scale, LSB of a least-squares fit at the corner | extracted | 0.034 | 0.034 | 0.038 | LSB | project 0.2 |
 | INL of six DC inputs against their fitted line | extracted | 0.37 | 0.45 | 0.45 | LSB | at most 3 at tt, 4 at every corner |
 | Gain error against +-VREF | extracted | -11.4 | -10.4 | -9.5 | % | reported |
 | Code shift under 50 mV p-p, 7.3 MHz supply ripple | extracted | 1 | 1 | 1 | LSB | at most 3 |
@@ -137,7 +137,7 @@ The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors an
 | Reference buffer power | extracted | 0.62 | 0.74 | 0.89 | mW | project budget 0.75 at tt |
 | Differential full scale (dac_weights) | extracted | 707.5 | 716.1 | 723.3 | mV peak |  |
 
-The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The model uses that estimate and says so in its output. Blocks that are not drawn carry estimated wire loads on their nets (README, Estimated wire loads). The comparator, the gate drive, the tracking error, the aperture delay and the device voltages of the switch moved from schematic to extracted figures with the drawing of those cells, as did every figure of the whole converter.
+The steps of that row are read by dac_weights with the comparator's tail dumped. In a conversion the steps in volts change with the input level, because the comparator's input capacitance follows the residue between decisions, while the charge steps, which the decisions follow, do not (Model). The comparator noise is an estimate from .noise on the first stage held in evaluation, because ngspice has no periodic noise analysis and its devices are silent in transient. The model uses that estimate and says so in its output. Blocks that are not drawn carry estimated wire loads on their nets (README, Estimated wire loads). The comparator, the gate drive, the tracking error, the aperture delay and the device voltages of the switch moved from schematic to extracted figures with the drawing of those cells, as did every figure of the whole converter.
 
 ## Model
 
