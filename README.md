@@ -144,7 +144,7 @@ The bootstrap's largest device voltage is 1.924 V at ss_cold and 1.89 V, against
 
 The model (rtl/adc_model.sv) takes its parameters from block runs of the same corner inside its bench. dac_weights converts on the extracted array with forced decisions from the reference buffer, with the comparator's tail dumped, and gives each group's charge step as it occurs in a conversion near mid-scale, the VREF error that each step leaves at the decision that follows it, and the input transfer (gain, cubic term and offset) from four conversions at +-45 and +-90 % of full scale. The comparator noise comes from .noise and its decision time from comparator_noise, the tracking and the aperture delay from the sampler bench, and no comparator offset is modelled. The model samples its pins at the aperture delay of its corner, between the testbench's updates of a continuous input. The input gain is 0.9985, 0.9985 and 0.9986 at tt, ss_cold and ff_hot, and the cubic term moves a full-scale input by 0.11, 0.26 and 0.06 LSB at +-90 % of full scale.
 
-The decisions follow the plates' charge. Between decisions the comparator's tail is on, the input pair's share of it follows the residue, and each plate's capacitance moves by up to 20 fF with it, so the steps in volts change with the input level. With the tail dumped the pair is off, and the charge steps that dac_weights reads lie within 0.04 LSB of the binary weights, which the logic therefore uses. The dump also keeps the pair off when the switches open, so the held charge does not depend on how the pair shares the tail: a quasi-static sweep of the extracted comparator at ff_hot leaves 0.004 LSB about a line in that state, against 0.98 LSB with the tail on. In the drawn array alone every MSB step lies within 0.015 LSB of its share of M12. Over 100 capacitor-mismatch draws at tt the model's SNDR is 59.87 dB at the worst draw and 59.99 dB at the 10th percentile (`doc/model_mismatch.md`). Its code-density DNL is -0.13 to +0.11 LSB with an INL within 0.14 LSB and no missing code (`doc/model_density.md`). Both records were made by scripts/model_sweeps.tcl on block runs at tt of commit 1a76478.
+The decisions follow the plates' charge. Between decisions the comparator's tail is on, the input pair's share of it follows the residue, and each plate's capacitance moves by up to 20 fF with it, so the steps in volts change with the input level. With the tail dumped the pair is off, and the charge steps that dac_weights reads lie within 0.04 LSB of the binary weights, which the logic therefore uses. The dump also keeps the pair off when the switches open, so the held charge does not depend on how the pair shares the tail: a quasi-static sweep of the extracted comparator of commit 9e13d6f at ff_hot, a deck run by hand that integrates the charge each input draws, leaves 0.004 LSB about a line in that state, against 0.98 LSB with the tail on (design failures, "Input pair steering the tail while sampling"). In the drawn array alone every MSB step lies within 0.015 LSB of its share of M12. Over 100 capacitor-mismatch draws at tt the model's SNDR is 59.87 dB at the worst draw and 59.99 dB at the 10th percentile (`doc/model_mismatch.md`). Its code-density DNL is -0.13 to +0.11 LSB with an INL within 0.14 LSB and no missing code (`doc/model_density.md`). Both records were made by scripts/model_sweeps.tcl on block runs at tt of commit 1a76478.
 
 In the five mismatch samples of the dc deck at tt, where every MIM unit of the extracted array and every transistor draws its own mismatch, no conversion was bad and the INL stayed within 0.45 LSB.
 

@@ -314,11 +314,11 @@ With the nyquist bench (64 conversions of a -1 dBFS sine at 968.75 kHz, run as f
 
 ### Input pair steering the tail while sampling
 
-The comparator's tail is never switched, so when the sampling switches open the input pair shares the tail current by the input, and the differential gate charge that the top plates hold stops growing once one side turns off. A quasi-static sweep of the differential input on the extracted comparator in reset at ff_hot, integrating the charge that each input draws, left up to 0.98 LSB about a straight line (+0.65 LSB at +0.3 V, -0.68 LSB at +0.6 V), and 0.004 LSB with the tail held at ground. SAMPLE now dumps the tail current to ground, and an inverter pair releases the dump after the switches have opened. A pull-up of W = 0.42 and L = 2 um with a 2 x 2 um capacitor released it 1.74 ns after SAMPLE fell at ff_hot, but that bin has a negative Eta0 at ss_cold. At L = 4 um with the capacitor the release came 8.1 ns after SAMPLE at ss_cold, and the tail reached 0.9 V only 6.9 ns before the first CLKC edge. Without the capacitor the release comes 1.9 ns (ff_hot) to 3.3 ns (ss_cold) after SAMPLE, 1.6 to 2.6 ns after the switches' gates pass 1.0 V (converter decks of 40 periods at ff_hot and ss_cold).
+The comparator's tail is never switched, so when the sampling switches open the input pair shares the tail current by the input, and the differential gate charge that the top plates hold stops growing once one side turns off. A quasi-static sweep of the differential input on the extracted comparator of commit 9e13d6f in reset at ff_hot, a deck run by hand that integrates the charge that each input draws, left up to 0.98 LSB about a straight line (+0.65 LSB at +0.3 V, -0.68 LSB at +0.6 V), and 0.004 LSB with the tail held at ground. SAMPLE now dumps the tail current to ground, and an inverter pair releases the dump after the switches have opened. A pull-up of W = 0.42 and L = 2 um with a 2 x 2 um capacitor released it 1.74 ns after SAMPLE fell at ff_hot, but that bin has a negative Eta0 at ss_cold. At L = 4 um with the capacitor the release came 8.1 ns after SAMPLE at ss_cold, and the tail reached 0.9 V only 6.9 ns before the first CLKC edge. Without the capacitor the release comes 1.9 ns (ff_hot) to 3.3 ns (ss_cold) after SAMPLE, 1.6 to 2.6 ns after the switches' gates pass 1.0 V (converter decks of 40 periods at ff_hot and ss_cold, run by hand on the extracted netlists of commit 9e13d6f with the dump added to the comparator's netlist).
 
 ### Weights fitted to steps in volts
 
-With the tail on between decisions, the pair's share of it follows the residue, and each plate's capacitance moves from 21 to 41 fF (the same sweep). dac_weights read the steps in volts in that state, up to 0.37 LSB from binary at ff_hot, and the logic's first two weights, 385 and 257, had been fitted to them. The decisions follow the plates' charge, whose steps are binary. With the dump in place and those weights, the four pieces gave 59.68 dB at ff_hot, 57.77 dB at tt and 57.01 dB at ss_cold. Their codes recomputed for 384 and 256 from the first two decisions of the same runs gave 60.15 dB at tt and 58.79 dB at ss_cold, and 61.81 dB at ff_hot with the final release delay. These were runs of the four pieces by hand on the extracted netlists of the run above, with the dump added to the comparator's netlist. dac_weights now holds the tail dumped, where the steps lie within 0.04 LSB of binary at ff_hot, and the logic's weights are binary again.
+With the tail on between decisions, the pair's share of it follows the residue, and each plate's capacitance moves from 21 to 41 fF (the same sweep). dac_weights read the steps in volts in that state, up to 0.37 LSB from binary at ff_hot (signoff sim of nyquist at ff_hot on commit 9e13d6f, its block run of dac_weights), and the logic's first two weights, 385 and 257, had been fitted to them. The decisions follow the plates' charge, whose steps are binary. With the dump in place and those weights, the four pieces gave 59.68 dB at ff_hot, 57.77 dB at tt and 57.01 dB at ss_cold. Their codes recomputed for 384 and 256 from the first two decisions of the same runs gave 60.15 dB at tt and 58.79 dB at ss_cold, and 61.81 dB at ff_hot with the final release delay. These were runs of the four pieces by hand on the extracted netlists of the run above, with the dump added to the comparator's netlist. dac_weights now holds the tail dumped, where the steps lie within 0.04 LSB of binary at ff_hot (signoff sim of nyquist on the drawn dump), and the logic's weights are binary again.
 
 ### Model and transistors one LSB apart
 
